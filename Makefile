@@ -1,15 +1,18 @@
 # sar9 build, simulation and sign-off
 
+SHELL    := /bin/bash
 CELLS    := sar9_bootsw sar9_cdac sar9_drv sar9_comp sar9_decap
 CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists cosim sim test tcltest clean
 
-all: netlists
+all: netlists cosim
 
 netlists: $(NETLISTS)
+
+cosim: build/sar_ctrl.so
 
 # NETLISTS
 # xschem comments out the top cell's .subckt card; it is restored here so the file runs as it is.
@@ -19,8 +22,30 @@ build/%.spice: xschem/%.sch | build/xschem-home/.xschem
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/netlist-$*/$*.spice > $@
 
+# CONTROLLER
+# vlnggen takes its output name from a .v file and names the library .so here.
+# d_cosim lists outputs in the order of Verilator's header, so the benches
+# depend on that order: result (code, done) first, then dout.
+build/sar_ctrl.so: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/sar_ctrl_cosim.sv ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	printf 'VL_DATA(16,result,9,0)\nVL_DATA(,dout,31,0)\n' | cmp - <(grep VL_DATA build/cosim/_obj_dir/outputs.h) \
+	  || { echo "d_cosim output order changed: see build/cosim/_obj_dir/outputs.h"; exit 1; }
+	printf 'VL_DATA(8,din,3,0)\n' | cmp - <(grep VL_DATA build/cosim/_obj_dir/inputs.h) \
+	  || { echo "d_cosim input order changed: see build/cosim/_obj_dir/inputs.h"; exit 1; }
+	cp build/cosim/.so $@
+
 build/xschem-home/.xschem:
 	mkdir -p $@
 
 clean:
 	rm -rf build
+
+# BENCHES
+sim: netlists cosim
+	signoff sim $(CONFIG) dc8 --corner tt
+
+tcltest:
+	tclsh tests/all.tcl

@@ -1,0 +1,46 @@
+* dc8: one conversion after reset, then eight DC inputs, through the whole converter
+.include $ROOT/spice/sar9_analog.spice
+.include $ROOT/benches/sar9_harness.spice
+
+* INPUTS
+* Ideal codes. The first conversion follows reset and is left out of the line.
+* The inner six sit 2.5 to 5.5 LSB on the side of a major transition where a
+* late DAC step flips the decision, so an unsettled step moves their codes.
+.param lsb={1.8/512}
+.param code0=300.5 code1=7.7 code2=69.5 code3=133.5 code4=189.5
+.param code5=323.5 code6=379.5 code7=443.5 code8=504.3
+VINP inp_src 0 PWL(0 {vcm+(code0-256)*lsb/2}
++ 36.5n {vcm+(code0-256)*lsb/2} 38.5n {vcm+(code1-256)*lsb/2}
++ 86.5n {vcm+(code1-256)*lsb/2} 88.5n {vcm+(code2-256)*lsb/2}
++ 136.5n {vcm+(code2-256)*lsb/2} 138.5n {vcm+(code3-256)*lsb/2}
++ 186.5n {vcm+(code3-256)*lsb/2} 188.5n {vcm+(code4-256)*lsb/2}
++ 236.5n {vcm+(code4-256)*lsb/2} 238.5n {vcm+(code5-256)*lsb/2}
++ 286.5n {vcm+(code5-256)*lsb/2} 288.5n {vcm+(code6-256)*lsb/2}
++ 336.5n {vcm+(code6-256)*lsb/2} 338.5n {vcm+(code7-256)*lsb/2}
++ 386.5n {vcm+(code7-256)*lsb/2} 388.5n {vcm+(code8-256)*lsb/2})
+VINN inn_src 0 PWL(0 {vcm-(code0-256)*lsb/2}
++ 36.5n {vcm-(code0-256)*lsb/2} 38.5n {vcm-(code1-256)*lsb/2}
++ 86.5n {vcm-(code1-256)*lsb/2} 88.5n {vcm-(code2-256)*lsb/2}
++ 136.5n {vcm-(code2-256)*lsb/2} 138.5n {vcm-(code3-256)*lsb/2}
++ 186.5n {vcm-(code3-256)*lsb/2} 188.5n {vcm-(code4-256)*lsb/2}
++ 236.5n {vcm-(code4-256)*lsb/2} 238.5n {vcm-(code5-256)*lsb/2}
++ 286.5n {vcm-(code5-256)*lsb/2} 288.5n {vcm-(code6-256)*lsb/2}
++ 336.5n {vcm-(code6-256)*lsb/2} 338.5n {vcm-(code7-256)*lsb/2}
++ 386.5n {vcm-(code7-256)*lsb/2} 388.5n {vcm-(code8-256)*lsb/2})
+
+* POWER
+* Over the eight conversions, from the first track after the discarded one
+.meas tran ivdd avg i(Vvdd) from=61.5n to=461.5n
+.meas tran ivref avg i(Vvref) from=61.5n to=461.5n
+.meas tran power_mw param='-(ivdd * vdd + ivref * vref) * 1e3'
+
+.control
+save v(inp_src) v(inn_src) i(Vvdd) i(Vvref)
+tran 20p 466n 0 20p
+set wr_singlescale
+set wr_vecnames
+let inp = v(inp_src)
+let inn = v(inn_src)
+wrdata dc8_inputs.txt inp inn
+eprint sample done code8 code7 code6 code5 code4 code3 code2 code1 code0 > dc8_events.txt
+.endc

@@ -1,0 +1,43 @@
+* sar9 bench harness: supplies, clock, reset, controller and the converter
+
+* SUPPLIES
+Vvdd vdd 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+Vvref vref_src 0 {vref}
+Rref vref_src vref 10
+
+* INPUT SOURCE IMPEDANCE
+Rinp inp_src vinp 100
+Rinn inn_src vinn 100
+
+* CLOCK
+* 240 MHz with 100 ps edges, through a kit buffer on the bench's own supply
+Vclk clk_src 0 PULSE(0 {vdd} 1n 100p 100p 1.9833n 4.1667n)
+xclkbuf clk_src 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
+Vrst rst_src 0 PWL(0 0 5n 0 5.2n {vdd})
+
+* CONTROLLER
+* The logic delay is the slow-corner latch path: and3_1 (0.28 ns) plus dlxtp_1
+* GATE to Q (0.79 ns), rising, from OpenSTA with the kit's ss_n40C_1v60 Liberty
+* at 10 fF. It is split as 0.02 ns in the input bridge, 0.95 ns in the
+* controller and 0.1 ns to the 50 % point of the output edge.
+Ain [clk rst_src outp outn] [clk_d rst_d outp_d outn_d] bridge_in
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+
+Actrl [clk_d rst_d outp_d outn_d]
++ [code8 code7 code6 code5 code4 code3 code2 code1 code0 done
++  sample conv dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++  dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] controller
+.model controller d_cosim(simulation="$ROOT/build/sar_ctrl.so" delay=0.95n)
+
+Aout [sample conv dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++     dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
++    [sample_a conv_a dp14_a dp13_a dp12_a dp11_a dp10_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a
++     dn14_a dn13_a dn12_a dn11_a dn10_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p)
+
+* CONVERTER
+xana vdd 0 vref vinp vinn clk sample_a conv_a
++ dp14_a dp13_a dp12_a dp11_a dp10_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a
++ dn14_a dn13_a dn12_a dn11_a dn10_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a
++ outp outn sar9_analog

@@ -1,0 +1,296 @@
+package require Tcl 8.6
+package provide sar9measure 1.0
+
+namespace eval ::sar9 {
+  variable lsb [expr {1.8 / 512}]   ;# volts, differential
+}
+
+# READERS
+
+# An ngspice eprint listing of digital nodes. Returns a dict from node name to
+# its list of {time state} changes, the first entry being the state at time 0.
+proc ::sar9::read_events {path} {
+  set handle [open $path]
+  set lines [split [read $handle] \n]
+  close $handle
+
+  set start [lsearch -exact $lines "Time or Step"]
+  if {$start < 0} {
+    error "$path: no 'Time or Step' heading, so it is no eprint listing"
+  }
+  set names {}
+  set row [expr {$start + 1}]
+  while {$row < [llength $lines] && [string trim [lindex $lines $row]] ne ""} {
+    lappend names [string tolower [string trim [lindex $lines $row]]]
+    incr row
+  }
+  if {[llength $names] == 0} {
+    error "$path: no node names under the heading"
+  }
+
+  set result [dict create]
+  set previous {}
+  set count 0
+  foreach line [lrange $lines $row end] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 0} continue
+    if {[llength $fields] != [llength $names] + 1 || ![string is double -strict [lindex $fields 0]]} {
+      error "$path: unreadable line '$line'"
+    }
+    set time [lindex $fields 0]
+    foreach name $names state [lrange $fields 1 end] {
+      if {![regexp {^[01UuXxZz][sruzi]?$} $state]} {
+        error "$path: '$state' is no digital state, in line '$line'"
+      }
+      set level [string index $state 0]
+      if {![dict exists $previous $name] || [dict get $previous $name] ne $level} {
+        dict lappend result $name [list $time $level]
+        dict set previous $name $level
+      }
+    }
+    incr count
+  }
+  if {$count == 0} {
+    error "$path: no events"
+  }
+  return $result
+}
+
+# An ngspice wrdata table written with wr_vecnames and wr_singlescale.
+# Returns a dict from column name to its list of values; time comes first.
+proc ::sar9::read_table {path} {
+  set handle [open $path]
+  set lines [split [string trim [read $handle]] \n]
+  close $handle
+
+  set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
+  if {[llength $names] < 2} {
+    error "$path: no column names in the first line"
+  }
+  set columns [dict create]
+  foreach name $names { dict set columns $name {} }
+  foreach line [lrange $lines 1 end] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != [llength $names]} {
+      error "$path: unreadable line '$line'"
+    }
+    foreach name $names value $fields {
+      if {![string is double -strict $value]} {
+        error "$path: '$value' is no number, in line '$line'"
+      }
+      dict lappend columns $name $value
+    }
+  }
+  if {[llength [dict get $columns [lindex $names 0]]] < 2} {
+    error "$path: fewer than two rows"
+  }
+  return $columns
+}
+
+# WAVEFORMS
+
+proc ::sar9::state_at {changes time} {
+  set state [lindex $changes 0 1]
+  foreach change $changes {
+    if {[lindex $change 0] > $time} break
+    set state [lindex $change 1]
+  }
+  return $state
+}
+
+proc ::sar9::last_change_before {changes time} {
+  set last {}
+  foreach change [lrange $changes 1 end] {
+    if {[lindex $change 0] > $time} break
+    set last [lindex $change 0]
+  }
+  return $last
+}
+
+proc ::sar9::edges {changes level} {
+  set times {}
+  foreach change [lrange $changes 1 end] {
+    if {[lindex $change 1] eq $level} {
+      lappend times [lindex $change 0]
+    }
+  }
+  return $times
+}
+
+# Times where the waveform crosses level going up, linearly interpolated
+proc ::sar9::rising_crossings {times values level} {
+  set found {}
+  set last_time [lindex $times 0]
+  set last_value [lindex $values 0]
+  foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+    if {$last_value < $level && $value >= $level} {
+      lappend found [expr {$last_time + ($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+    }
+    set last_time $time
+    set last_value $value
+  }
+  return $found
+}
+
+proc ::sar9::value_at {times values time} {
+  set count [llength $times]
+  if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+    error "time $time lies outside the waveform"
+  }
+  set low 0
+  set high [expr {$count - 1}]
+  while {$high - $low > 1} {
+    set middle [expr {($low + $high) / 2}]
+    if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+  }
+  set t0 [lindex $times $low]
+  set t1 [lindex $times $high]
+  set v0 [lindex $values $low]
+  set v1 [lindex $values $high]
+  if {$t1 == $t0} { return $v1 }
+  return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# CODES
+
+# The code read at each rise of DONE. bits lists the CODE nodes, most
+# significant first. Every bit must be known and must have held for setup
+# seconds before the rise, because a receiver strobes CODE on that edge.
+proc ::sar9::codes_at_done {events bits done setup} {
+  foreach name [list {*}$bits $done] {
+    if {![dict exists $events $name]} {
+      error "node $name is missing from the events"
+    }
+  }
+  set codes {}
+  foreach rise [edges [dict get $events $done] 1] {
+    set code 0
+    foreach name $bits {
+      set changes [dict get $events $name]
+      set level [state_at $changes $rise]
+      if {$level ni {0 1}} {
+        error "$name is '$level' at the rise of $done at $rise s"
+      }
+      set last [last_change_before $changes $rise]
+      if {$last ne "" && $rise - $last < $setup} {
+        error [format "%s changed %.3g ns before %s rose at %.4g ns, inside the %.3g ns setup" \
+          $name [expr {($rise - $last) * 1e9}] $done [expr {$rise * 1e9}] [expr {$setup * 1e9}]]
+      }
+      set code [expr {2 * $code + $level}]
+    }
+    lappend codes [list $rise $code]
+  }
+  if {[llength $codes] == 0} {
+    error "$done never rose"
+  }
+  return $codes
+}
+
+# Pairs each code with the last sampling instant (a fall of sample) before
+# its DONE, so the code can be matched with the input held at that instant.
+proc ::sar9::sampling_instants {events sample codes} {
+  if {![dict exists $events $sample]} {
+    error "node $sample is missing from the events"
+  }
+  set falls [edges [dict get $events $sample] 0]
+  set paired {}
+  foreach entry $codes {
+    lassign $entry rise code
+    set instant {}
+    foreach fall $falls {
+      if {$fall < $rise} { set instant $fall }
+    }
+    if {$instant eq ""} {
+      error "no sampling instant before the DONE at $rise s"
+    }
+    lappend paired [list $instant $code]
+  }
+  return $paired
+}
+
+# LINEARITY
+
+# Largest distance, in codes, of the points from the line through the first
+# and last points, taken in ascending order of input
+proc ::sar9::endpoint_error {points} {
+  if {[llength $points] < 3} {
+    error "an endpoint line needs at least three points"
+  }
+  set points [lsort -real -index 0 $points]
+  lassign [lindex $points 0] x0 y0
+  lassign [lindex $points end] x1 y1
+  if {$x1 == $x0} {
+    error "the end inputs are equal"
+  }
+  set slope [expr {double($y1 - $y0) / ($x1 - $x0)}]
+  set worst 0.0
+  foreach point $points {
+    lassign $point x y
+    set distance [expr {abs($y - ($y0 + $slope * ($x - $x0)))}]
+    if {$distance > $worst} { set worst $distance }
+  }
+  return $worst
+}
+
+# Least increase between codes of successive inputs
+proc ::sar9::min_step {points} {
+  if {[llength $points] < 2} {
+    error "a step needs at least two points"
+  }
+  set points [lsort -real -index 0 $points]
+  set least {}
+  set last [lindex $points 0 1]
+  foreach point [lrange $points 1 end] {
+    set step [expr {[lindex $point 1] - $last}]
+    if {$least eq "" || $step < $least} { set least $step }
+    set last [lindex $point 1]
+  }
+  return $least
+}
+
+# COMMON MODE
+
+# Largest spread of (topp + topn) / 2 sampled at the rises of clkc within one
+# conversion. A conversion is a run of decisions spaced less than gap apart,
+# and only runs of exactly per_conversion decisions count.
+proc ::sar9::cm_move {table level gap per_conversion} {
+  foreach name {time topp topn clkc} {
+    if {![dict exists $table $name]} {
+      error "column $name is missing"
+    }
+  }
+  set times [dict get $table time]
+  set rises [rising_crossings $times [dict get $table clkc] $level]
+
+  set groups {}
+  set group {}
+  set last {}
+  foreach rise $rises {
+    if {$last ne "" && $rise - $last > $gap} {
+      lappend groups $group
+      set group {}
+    }
+    lappend group $rise
+    set last $rise
+  }
+  if {[llength $group]} { lappend groups $group }
+
+  set worst {}
+  set counted 0
+  foreach group $groups {
+    if {[llength $group] != $per_conversion} continue
+    set levels {}
+    foreach rise $group {
+      set p [value_at $times [dict get $table topp] $rise]
+      set n [value_at $times [dict get $table topn] $rise]
+      lappend levels [expr {($p + $n) / 2.0}]
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
+    if {$worst eq "" || $spread > $worst} { set worst $spread }
+    incr counted
+  }
+  if {$counted == 0} {
+    error "no conversion with $per_conversion decisions"
+  }
+  return [list $worst $counted]
+}
