@@ -15,12 +15,13 @@ netlists: $(NETLISTS)
 cosim: build/sar_ctrl.so
 
 # NETLISTS
-# xschem comments out the top cell's .subckt card; it is restored here so the file runs as it is.
+# top_is_subckt writes the top cell as a real .subckt with its bus ports split;
+# the commented form keeps them as one comma list, which ngspice takes as a single port.
 build/%.spice: xschem/%.sch | build/xschem-home/.xschem
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory' -o build/netlist-$* -N $*.spice $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
-	  build/netlist-$*/$*.spice > $@
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist-$* -N $*.spice $<
+	sed -e '/^\.end$$/d' build/netlist-$*/$*.spice > $@
+	grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
 # CONTROLLER
 # vlnggen takes its output name from a .v file and names the library .so here.
@@ -49,3 +50,10 @@ sim: netlists cosim
 
 tcltest:
 	tclsh tests/all.tcl
+
+# CHECKS
+test: netlists cosim
+	tclsh tests/all.tcl
+	signoff run $(CONFIG)
+	@echo "---- signoff/pending"
+	@cat signoff/pending

@@ -28,15 +28,17 @@ VINN inn_src 0 PWL(0 {vcm-(code0-256)*lsb/2}
 + 336.5n {vcm-(code6-256)*lsb/2} 338.5n {vcm-(code7-256)*lsb/2}
 + 386.5n {vcm-(code7-256)*lsb/2} 388.5n {vcm-(code8-256)*lsb/2})
 
-* POWER
-* Over the eight conversions, from the first track after the discarded one
-.meas tran ivdd avg i(Vvdd) from=61.5n to=461.5n
-.meas tran ivref avg i(Vvref) from=61.5n to=461.5n
-.meas tran power_mw param='-(ivdd * vdd + ivref * vref) * 1e3'
-
 .control
-save v(inp_src) v(inn_src) i(Vvdd) i(Vvref)
+save v(inp_src) v(inn_src) v(vdd) v(vref_src) i(Vvdd) i(Vvref)
 tran 20p 466n 0 20p
+
+* POWER
+* VDD and the reference source over the eight conversions, from the first
+* track after the discarded one
+let supplied = -(v(vdd) * i(Vvdd) + v(vref_src) * i(Vvref))
+meas tran power_w avg supplied from=61.5n to=461.5n
+let power_mw = power_w * 1e3
+print power_mw
 set wr_singlescale
 set wr_vecnames
 let inp = v(inp_src)

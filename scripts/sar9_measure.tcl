@@ -32,6 +32,7 @@ proc ::sar9::read_events {path} {
   set previous {}
   set count 0
   foreach line [lrange $lines $row end] {
+    if {[string match {\*\*\*\**} $line]} break
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0} continue
     if {[llength $fields] != [llength $names] + 1 || ![string is double -strict [lindex $fields 0]]} {

@@ -50,6 +50,7 @@ proc write_case {folder conversions code_delay} {
     foreach name $names { append line "    [dict get $state $name]s" }
     puts $handle $line
   }
+  puts $handle "\n**** Messages ****\n\n\n**** Statistics ****\n\nTransient analysis load calls:  1000"
   close $handle
 
   # INPUTS

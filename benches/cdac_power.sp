@@ -1,0 +1,172 @@
+cdac_power: sar9_drv, sar9_cdac and sar9_decap through two conversions at 20 MS/s
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref_ext 0 {vref}
+Rref vref_ext vref 10
+Vcm vcm 0 {vcm}
+
+* REFERENCE AND ARRAY
+Xdecap vref 0 sar9_decap
+Xdrvp vref 0 inp14 inp13 inp12 inp11 inp10 inp9 inp8 inp7 inp6 inp5 inp4 inp3 inp2 inp1 inp0
++ bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sar9_drv
+Xdrvn vref 0 inn14 inn13 inn12 inn11 inn10 inn9 inn8 inn7 inn6 inn5 inn4 inn3 inn2 inn1 inn0
++ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sar9_drv
+Xcdac topp topn bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
++ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 sar9_cdac
+
+* TOP-PLATE LOADS
+Cswp topp 0 12f
+Ccompp topp 0 25f
+Cswn topn 0 12f
+Ccompn topn 0 25f
+
+* TOP HOLD SWITCHES
+* Both tops are held at vcm while the converter samples, so the bottom plates return against a driven top.
+Vhold hold_in 0 PWL(0 {vdd} 10.4n {vdd} 10.5n 0 47.917n 0 48.017n {vdd} 60.4n {vdd} 60.5n 0 97.917n 0 98.017n {vdd})
+Xbufh hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_4
+Xswp topp hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswn topn hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DRIVER INPUTS
+* Decision k switches 1.4 ns after its comparator clock rise. The first conversion decides 10101010,
+* the second 01100110, and both return to the sampling state at 47.9 ns and 97.9 ns.
+Vap14 ap14 0 PWL(0 0 13.883n 0 13.983n {vdd} 47.917n {vdd} 48.017n 0)
+Vap13 ap13 0 PWL(0 {vdd} 63.883n {vdd} 63.983n 0 97.917n 0 98.017n {vdd})
+Vap12 ap12 0 PWL(0 0 68.050n 0 68.150n {vdd} 97.917n {vdd} 98.017n 0)
+Vap11 ap11 0 PWL(0 {vdd} 18.050n {vdd} 18.150n 0 47.917n 0 48.017n {vdd})
+Vap10 ap10 0 PWL(0 0 22.217n 0 22.317n {vdd} 47.917n {vdd} 48.017n 0 72.217n 0 72.317n {vdd} 97.917n {vdd} 98.017n 0)
+Vap9 ap9 0 PWL(0 {vdd})
+Vap8 ap8 0 PWL(0 0)
+Vap7 ap7 0 PWL(0 {vdd} 26.383n {vdd} 26.483n 0 47.917n 0 48.017n {vdd} 76.383n {vdd} 76.483n 0 97.917n 0 98.017n {vdd})
+Vap6 ap6 0 PWL(0 0 30.550n 0 30.650n {vdd} 47.917n {vdd} 48.017n 0)
+Vap5 ap5 0 PWL(0 {vdd} 80.550n {vdd} 80.650n 0 97.917n 0 98.017n {vdd})
+Vap4 ap4 0 PWL(0 0 84.717n 0 84.817n {vdd} 97.917n {vdd} 98.017n 0)
+Vap3 ap3 0 PWL(0 {vdd} 34.717n {vdd} 34.817n 0 47.917n 0 48.017n {vdd})
+Vap2 ap2 0 PWL(0 0 38.883n 0 38.983n {vdd} 47.917n {vdd} 48.017n 0)
+Vap1 ap1 0 PWL(0 0 93.050n 0 93.150n {vdd} 97.917n {vdd} 98.017n 0)
+Vap0 ap0 0 PWL(0 0)
+Van14 an14 0 PWL(0 0 63.883n 0 63.983n {vdd} 97.917n {vdd} 98.017n 0)
+Van13 an13 0 PWL(0 {vdd} 13.883n {vdd} 13.983n 0 47.917n 0 48.017n {vdd})
+Van12 an12 0 PWL(0 0 18.050n 0 18.150n {vdd} 47.917n {vdd} 48.017n 0)
+Van11 an11 0 PWL(0 {vdd} 68.050n {vdd} 68.150n 0 97.917n 0 98.017n {vdd})
+Van10 an10 0 PWL(0 0)
+Van9 an9 0 PWL(0 {vdd} 22.217n {vdd} 22.317n 0 47.917n 0 48.017n {vdd} 72.217n {vdd} 72.317n 0 97.917n 0 98.017n {vdd})
+Van8 an8 0 PWL(0 0 26.383n 0 26.483n {vdd} 47.917n {vdd} 48.017n 0 76.383n 0 76.483n {vdd} 97.917n {vdd} 98.017n 0)
+Van7 an7 0 PWL(0 {vdd})
+Van6 an6 0 PWL(0 0 80.550n 0 80.650n {vdd} 97.917n {vdd} 98.017n 0)
+Van5 an5 0 PWL(0 {vdd} 30.550n {vdd} 30.650n 0 47.917n 0 48.017n {vdd})
+Van4 an4 0 PWL(0 0 34.717n 0 34.817n {vdd} 47.917n {vdd} 48.017n 0)
+Van3 an3 0 PWL(0 {vdd} 84.717n {vdd} 84.817n 0 97.917n 0 98.017n {vdd})
+Van2 an2 0 PWL(0 0 88.883n 0 88.983n {vdd} 97.917n {vdd} 98.017n 0)
+Van1 an1 0 PWL(0 0 43.050n 0 43.150n {vdd} 47.917n {vdd} 48.017n 0)
+Van0 an0 0 PWL(0 0)
+
+* KIT BUFFERS
+* Zero-volt sources sense the charge that each driver input draws from its buffer.
+Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_8
+Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__buf_8
+Xbp12 ap12 0 0 vdd vdd yp12 sky130_fd_sc_hd__buf_4
+Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__buf_4
+Xbp10 ap10 0 0 vdd vdd yp10 sky130_fd_sc_hd__buf_2
+Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__buf_2
+Xbp8 ap8 0 0 vdd vdd yp8 sky130_fd_sc_hd__buf_1
+Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__buf_1
+Xbp6 ap6 0 0 vdd vdd yp6 sky130_fd_sc_hd__buf_1
+Xbp5 ap5 0 0 vdd vdd yp5 sky130_fd_sc_hd__buf_1
+Xbp4 ap4 0 0 vdd vdd yp4 sky130_fd_sc_hd__buf_1
+Xbp3 ap3 0 0 vdd vdd yp3 sky130_fd_sc_hd__buf_1
+Xbp2 ap2 0 0 vdd vdd yp2 sky130_fd_sc_hd__buf_1
+Xbp1 ap1 0 0 vdd vdd yp1 sky130_fd_sc_hd__buf_1
+Xbp0 ap0 0 0 vdd vdd yp0 sky130_fd_sc_hd__buf_1
+Vsp14 yp14 inp14 0
+Vsp13 yp13 inp13 0
+Vsp12 yp12 inp12 0
+Vsp11 yp11 inp11 0
+Vsp10 yp10 inp10 0
+Vsp9 yp9 inp9 0
+Vsp8 yp8 inp8 0
+Vsp7 yp7 inp7 0
+Vsp6 yp6 inp6 0
+Vsp5 yp5 inp5 0
+Vsp4 yp4 inp4 0
+Vsp3 yp3 inp3 0
+Vsp2 yp2 inp2 0
+Vsp1 yp1 inp1 0
+Vsp0 yp0 inp0 0
+Xbn14 an14 0 0 vdd vdd yn14 sky130_fd_sc_hd__buf_8
+Xbn13 an13 0 0 vdd vdd yn13 sky130_fd_sc_hd__buf_8
+Xbn12 an12 0 0 vdd vdd yn12 sky130_fd_sc_hd__buf_4
+Xbn11 an11 0 0 vdd vdd yn11 sky130_fd_sc_hd__buf_4
+Xbn10 an10 0 0 vdd vdd yn10 sky130_fd_sc_hd__buf_2
+Xbn9 an9 0 0 vdd vdd yn9 sky130_fd_sc_hd__buf_2
+Xbn8 an8 0 0 vdd vdd yn8 sky130_fd_sc_hd__buf_1
+Xbn7 an7 0 0 vdd vdd yn7 sky130_fd_sc_hd__buf_1
+Xbn6 an6 0 0 vdd vdd yn6 sky130_fd_sc_hd__buf_1
+Xbn5 an5 0 0 vdd vdd yn5 sky130_fd_sc_hd__buf_1
+Xbn4 an4 0 0 vdd vdd yn4 sky130_fd_sc_hd__buf_1
+Xbn3 an3 0 0 vdd vdd yn3 sky130_fd_sc_hd__buf_1
+Xbn2 an2 0 0 vdd vdd yn2 sky130_fd_sc_hd__buf_1
+Xbn1 an1 0 0 vdd vdd yn1 sky130_fd_sc_hd__buf_1
+Xbn0 an0 0 0 vdd vdd yn0 sky130_fd_sc_hd__buf_1
+Vsn14 yn14 inn14 0
+Vsn13 yn13 inn13 0
+Vsn12 yn12 inn12 0
+Vsn11 yn11 inn11 0
+Vsn10 yn10 inn10 0
+Vsn9 yn9 inn9 0
+Vsn8 yn8 inn8 0
+Vsn7 yn7 inn7 0
+Vsn6 yn6 inn6 0
+Vsn5 yn5 inn5 0
+Vsn4 yn4 inn4 0
+Vsn3 yn3 inn3 0
+Vsn2 yn2 inn2 0
+Vsn1 yn1 inn1 0
+Vsn0 yn0 inn0 0
+
+.control
+set num_threads=1
+save v(vref_ext) i(vref) i(vdd) v(vdd) i(vsp14) i(vsp13) i(vsp12) i(vsp11) i(vsp10) i(vsp9) i(vsp8) i(vsp7) i(vsp6) i(vsp5) i(vsp4) i(vsp3) i(vsp2) i(vsp1) i(vsp0) i(vsn14) i(vsn13) i(vsn12) i(vsn11) i(vsn10) i(vsn9) i(vsn8) i(vsn7) i(vsn6) i(vsn5) i(vsn4) i(vsn3) i(vsn2) i(vsn1) i(vsn0)
+tran 10p 100n 0 20p
+let gate = 0
+let gate = gate + (i(vsp14) + abs(i(vsp14))) / 2
+let gate = gate + (i(vsp13) + abs(i(vsp13))) / 2
+let gate = gate + (i(vsp12) + abs(i(vsp12))) / 2
+let gate = gate + (i(vsp11) + abs(i(vsp11))) / 2
+let gate = gate + (i(vsp10) + abs(i(vsp10))) / 2
+let gate = gate + (i(vsp9) + abs(i(vsp9))) / 2
+let gate = gate + (i(vsp8) + abs(i(vsp8))) / 2
+let gate = gate + (i(vsp7) + abs(i(vsp7))) / 2
+let gate = gate + (i(vsp6) + abs(i(vsp6))) / 2
+let gate = gate + (i(vsp5) + abs(i(vsp5))) / 2
+let gate = gate + (i(vsp4) + abs(i(vsp4))) / 2
+let gate = gate + (i(vsp3) + abs(i(vsp3))) / 2
+let gate = gate + (i(vsp2) + abs(i(vsp2))) / 2
+let gate = gate + (i(vsp1) + abs(i(vsp1))) / 2
+let gate = gate + (i(vsp0) + abs(i(vsp0))) / 2
+let gate = gate + (i(vsn14) + abs(i(vsn14))) / 2
+let gate = gate + (i(vsn13) + abs(i(vsn13))) / 2
+let gate = gate + (i(vsn12) + abs(i(vsn12))) / 2
+let gate = gate + (i(vsn11) + abs(i(vsn11))) / 2
+let gate = gate + (i(vsn10) + abs(i(vsn10))) / 2
+let gate = gate + (i(vsn9) + abs(i(vsn9))) / 2
+let gate = gate + (i(vsn8) + abs(i(vsn8))) / 2
+let gate = gate + (i(vsn7) + abs(i(vsn7))) / 2
+let gate = gate + (i(vsn6) + abs(i(vsn6))) / 2
+let gate = gate + (i(vsn5) + abs(i(vsn5))) / 2
+let gate = gate + (i(vsn4) + abs(i(vsn4))) / 2
+let gate = gate + (i(vsn3) + abs(i(vsn3))) / 2
+let gate = gate + (i(vsn2) + abs(i(vsn2))) / 2
+let gate = gate + (i(vsn1) + abs(i(vsn1))) / 2
+let gate = gate + (i(vsn0) + abs(i(vsn0))) / 2
+meas tran iref avg i(vref) from=0 to=100n
+meas tran vrefavg avg v(vref_ext) from=0 to=100n
+meas tran vddavg avg v(vdd) from=0 to=100n
+meas tran qgate integ gate from=0 to=100n
+let power_vref_uw = -iref * vrefavg * 1e6
+let power_gate_uw = qgate * vddavg / 100e-9 * 1e6
+let power_dac_uw = power_vref_uw + power_gate_uw
+print power_vref_uw power_gate_uw power_dac_uw
+.endc
+.end

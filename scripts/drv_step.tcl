@@ -1,0 +1,174 @@
+#!/usr/bin/env tclsh
+# Reads step.txt and array.txt written by benches/drv_step.sp and prints the step figures.
+
+set quarter_lsb [expr {1.8 / 512 / 4}]
+set lines {14 13 12 11 10 9 8 7 6 5 4 3 2 1 0}
+
+proc fail {message} {
+    puts stderr "drv_step: $message"
+    exit 1
+}
+
+# READ WRDATA
+# Each row holds (time, value) pairs, one pair per vector.
+proc read_columns {path count} {
+    if {![file readable $path]} {fail "missing $path"}
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    set columns [lrepeat [expr {$count + 1}] {}]
+    set rows 0
+    foreach row [split $text \n] {
+        if {[string trim $row] eq ""} continue
+        if {[llength $row] != 2 * $count} {fail "$path: expected [expr {2 * $count}] columns, got [llength $row]"}
+        foreach value $row {
+            if {![string is double -strict $value]} {fail "$path: not a number: $value"}
+        }
+        lset columns 0 end+1 [lindex $row 0]
+        for {set k 0} {$k < $count} {incr k} {
+            lset columns [expr {$k + 1}] end+1 [lindex $row [expr {2 * $k + 1}]]
+        }
+        incr rows
+    }
+    if {$rows < 10} {fail "$path: only $rows rows"}
+    return $columns
+}
+
+# First time after start at which a signal crosses level in the given direction
+proc crossing {time signal level direction start} {
+    set n [llength $time]
+    for {set k 1} {$k < $n} {incr k} {
+        set t1 [lindex $time $k]
+        if {$t1 < $start} continue
+        set v0 [expr {[lindex $signal [expr {$k - 1}]] - $level}]
+        set v1 [expr {[lindex $signal $k] - $level}]
+        if {($direction eq "rise" && $v0 < 0 && $v1 >= 0) || ($direction eq "fall" && $v0 > 0 && $v1 <= 0)} {
+            set t0 [lindex $time [expr {$k - 1}]]
+            return [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+        }
+    }
+    return {}
+}
+
+proc value_at {time signal at} {
+    set n [llength $time]
+    for {set k 1} {$k < $n} {incr k} {
+        set t1 [lindex $time $k]
+        if {$t1 >= $at} {
+            set t0 [lindex $time [expr {$k - 1}]]
+            set v0 [lindex $signal [expr {$k - 1}]]
+            set v1 [lindex $signal $k]
+            if {$t1 == $t0} {return $v1}
+            return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        }
+    }
+    fail "time $at is past the end of the run"
+}
+
+proc mean_between {time signal from to} {
+    set sum 0.0
+    set n 0
+    foreach t $time v $signal {
+        if {$t >= $from && $t <= $to} {
+            set sum [expr {$sum + $v}]
+            incr n
+        }
+    }
+    if {$n == 0} {fail "no samples between $from and $to"}
+    return [expr {$sum / $n}]
+}
+
+# Trapezoidal integral of a signal from a time to the end of the run
+proc integral_from {time signal from} {
+    set sum 0.0
+    set n [llength $time]
+    for {set k 1} {$k < $n} {incr k} {
+        set t0 [lindex $time [expr {$k - 1}]]
+        set t1 [lindex $time $k]
+        if {$t0 < $from} continue
+        set sum [expr {$sum + 0.5 * ($t1 - $t0) * ([lindex $signal $k] + [lindex $signal [expr {$k - 1}]])}]
+    }
+    return $sum
+}
+
+proc max_of {values} {
+    set top [lindex $values 0]
+    foreach v $values {if {$v > $top} {set top $v}}
+    return $top
+}
+
+proc min_of {values} {
+    set low [lindex $values 0]
+    foreach v $values {if {$v < $low} {set low $v}}
+    return $low
+}
+
+if {![info exists env(SIGNOFF_DIR)]} {fail "SIGNOFF_DIR is not set"}
+set dir $env(SIGNOFF_DIR)
+
+# LARGEST PAIR STEP
+lassign [read_columns [file join $dir step.txt] 6] time topp topn vref inp14 inn13 inp12
+set high [max_of $inp14]
+if {$high < 1.0} {fail "driver inputs never reach a logic high ($high V)"}
+set half [expr {$high / 2}]
+set rise [crossing $time $inp14 $half rise 0]
+set fall [crossing $time $inn13 $half fall 0]
+if {$rise eq "" || $fall eq ""} {fail "no input edge on line 14 or 13"}
+set edge [expr {min($rise, $fall)}]
+# The small lines switch ahead of line 12, so the window closes well before line 12 starts to rise.
+set next [crossing $time $inp12 [expr {0.1 * $high}] rise $edge]
+if {$next eq ""} {fail "no later edge closes the settling window"}
+set window_end [expr {$next - 0.5e-9}]
+
+set diff {}
+foreach p $topp n $topn {lappend diff [expr {$p - $n}]}
+set final [mean_between $time $diff [expr {$window_end - 0.5e-9}] $window_end]
+set start_diff [value_at $time $diff $edge]
+if {abs($final - $start_diff) < 100 * $quarter_lsb} {fail "the tops did not step"}
+
+# Last crossing into the quarter-LSB band, interpolated between samples
+set last $edge
+set previous {}
+foreach t $time v $diff {
+    if {$t < $edge || $t > $window_end} continue
+    set error [expr {abs($v - $final)}]
+    if {$previous ne "" && [lindex $previous 1] > $quarter_lsb && $error <= $quarter_lsb} {
+        lassign $previous t0 e0
+        set last [expr {$t0 + ($t - $t0) * ($e0 - $quarter_lsb) / ($e0 - $error)}]
+    }
+    if {$error > $quarter_lsb} {set last $t}
+    set previous [list $t $error]
+}
+if {$last >= $window_end - 0.5e-9} {fail "tops still outside a quarter LSB at the end of the window"}
+
+# VREF starts to move before the input reaches 50 %, so its reference level is taken earlier.
+set vref_before [value_at $time $vref [expr {$edge - 0.4e-9}]]
+set vref_2ns [value_at $time $vref [expr {$edge + 2e-9}]]
+set vref_low 1e9
+foreach t $time v $vref {
+    if {$t >= $edge && $t <= $window_end && $v < $vref_low} {set vref_low $v}
+}
+
+puts [format "settle_ns = %.4f" [expr {($last - $edge) * 1e9}]]
+puts [format "step_diff_mv = %.2f" [expr {($final - $start_diff) * 1e3}]]
+puts [format "vref_droop_mv = %.4f" [expr {($vref_before - $vref_2ns) * 1e3}]]
+puts [format "vref_droop_peak_mv = %.3f" [expr {($vref_before - $vref_low) * 1e3}]]
+
+# WHOLE-ARRAY STEP AND INPUT CHARGE
+set names [list time topp bp14 inp13]
+foreach line $lines {lappend names i$line}
+lassign [read_columns [file join $dir array.txt] [expr {[llength $names] - 1}]] {*}$names
+set array_edge [crossing $time $inp13 $half fall [expr {$edge + 1e-9}]]
+if {$array_edge eq ""} {fail "no whole-array edge"}
+set before [expr {$array_edge - 0.2e-9}]
+set after [lindex $time end]
+if {$after - $array_edge < 3e-9} {fail "the run ends too soon after the whole-array edge"}
+set top_step [expr {[value_at $time $topp $after] - [value_at $time $topp $before]}]
+set bottom_step [expr {[value_at $time $bp14 $after] - [value_at $time $bp14 $before]}]
+if {abs($bottom_step) < 0.1} {fail "the bottom plates did not step ($bottom_step V)"}
+puts [format "cu_ratio = %.5f" [expr {$top_step / $bottom_step}]]
+
+foreach line $lines {
+    set charge [integral_from $time [set i$line] $before]
+    puts [format "cin_ff_%d = %.2f" $line [expr {abs($charge) / $high * 1e15}]]
+}

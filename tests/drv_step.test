@@ -1,0 +1,87 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root scripts drv_step.tcl]
+set generator [file join $root tests cases drv_step_case.tcl]
+
+proc run_case {dir} {
+    global script
+    set env_before [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $dir
+    set status [catch {exec tclsh $script 2>@1} output]
+    array unset ::env SIGNOFF_DIR
+    array set ::env $env_before
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {return {}}
+    return $value
+}
+
+proc make_case {name tau skew} {
+    global generator
+    set dir [makeDirectory $name]
+    exec tclsh $generator $dir $tau $skew
+    return $dir
+}
+
+# 0.4 V differential step, tau 0.25 ns: 0.25 * ln(0.4 / 0.000879) = 1.530 ns
+test settle-known "settling time of an exponential step" -body {
+    lassign [run_case [make_case tau25 0.25 0]] status output
+    list $status [format %.2f [figure $output settle_ns]]
+} -result {0 1.53}
+
+test settle-tau-doubled "a slower step takes twice as long" -body {
+    lassign [run_case [make_case tau50 0.5 0]] status output
+    list $status [format %.2f [figure $output settle_ns]]
+} -result {0 3.06}
+
+test settle-earlier-edge-13 "timed from line 13's edge when it comes first" -body {
+    lassign [run_case [make_case late14 0.25 0.2]] status output
+    list $status [format %.2f [figure $output settle_ns]]
+} -result {0 1.53}
+
+test settle-earlier-edge-14 "timed from line 14's edge when it comes first" -body {
+    lassign [run_case [make_case early14 0.25 -0.2]] status output
+    list $status [format %.2f [figure $output settle_ns]]
+} -result {0 1.53}
+
+test droop-sign "reference below its start reads as a positive droop" -body {
+    lassign [run_case [make_case droop 0.25 0]] status output
+    list $status [format %.2f [figure $output vref_droop_mv]]
+} -result {0 1.47}
+
+test cu-ratio "tops' step over the bottom plates' step" -body {
+    lassign [run_case [make_case ratio 0.25 0]] status output
+    list $status [format %.3f [figure $output cu_ratio]]
+} -result {0 0.990}
+
+test input-charge "input capacitance from the sensed charge" -body {
+    lassign [run_case [make_case charge 0.25 0]] status output
+    list $status [format %.0f [figure $output cin_ff_14]] [format %.0f [figure $output cin_ff_0]]
+} -result {0 150 10}
+
+test missing-input "a run without step.txt fails" -body {
+    set dir [makeDirectory empty]
+    lindex [run_case $dir] 0
+} -result 1
+
+test garbled-input "a non-number in step.txt fails" -body {
+    set dir [make_case garbled 0.25 0]
+    set file [open [file join $dir step.txt] a]
+    puts $file "1e-9 0.9 1e-9 nan? 1e-9 0.9 1e-9 0 1e-9 0 1e-9 0"
+    close $file
+    lindex [run_case $dir] 0
+} -result 1
+
+test short-row "a truncated row in array.txt fails" -body {
+    set dir [make_case short 0.25 0]
+    set file [open [file join $dir array.txt] a]
+    puts $file "1e-9 0.9"
+    close $file
+    lindex [run_case $dir] 0
+} -result 1
+
+cleanupTests
