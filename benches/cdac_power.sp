@@ -31,6 +31,7 @@ Xswn topn hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=
 * DRIVER INPUTS
 * Decision k switches 1.4 ns after its comparator clock rise. The first conversion decides 10101010,
 * the second 01100110, and both return to the sampling state at 47.9 ns and 97.9 ns.
+* The PWL lines below are written by benches/generate/cdac_power_pwl.tcl.
 Vap14 ap14 0 PWL(0 0 13.883n 0 13.983n {vdd} 47.917n {vdd} 48.017n 0)
 Vap13 ap13 0 PWL(0 {vdd} 63.883n {vdd} 63.983n 0 97.917n 0 98.017n {vdd})
 Vap12 ap12 0 PWL(0 0 68.050n 0 68.150n {vdd} 97.917n {vdd} 98.017n 0)

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/generate/sar9_dac_cells.tcl, which places each label on its pin} -300 -700 0 0 0.3 0.3 {}
 T {Each unit is its own cap_mim_m3_1 instance (xschem instance arrays), so every unit draws
 its own mismatch exactly as the drawn array will, and LVS can match unit for unit.
 One instance per group with m would scale the value but not the kit's mismatch sigma.} -40 -560 0 0 0.3 0.3 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/generate/sar9_dac_cells.tcl, which places each label on its pin} -300 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VREF}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
 T {20 plates of 22.24 x 22.24 um, 20.05 pF at tt, so 10 ohm x C is 0.2 ns.

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by xschem/generate/sar9_dac_cells.tcl, which places each label on its pin} -300 -700 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VREF}
 C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=IN[14:0]}
