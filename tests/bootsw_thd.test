@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts bootsw_thd.tcl]
+# Records written by tests/cases/make_bootsw_cases.tcl
 set cases [file join $here cases]
 source $script
 
