@@ -6,7 +6,7 @@ CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists cosim sim test tcltest clean
+.PHONY: all netlists cosim sim test tcltest drv-step clean
 
 all: netlists cosim
 
@@ -57,3 +57,14 @@ test: netlists cosim
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending"
 	@cat signoff/pending
+
+# BLOCK BENCHES
+# make bench-NAME [CORNER=ss_cold] runs one bench of signoff/sar9.toml at one corner
+CORNER ?= tt
+
+bench-%: netlists cosim
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# DR-1: the largest bottom-plate step at ss_cold with cap high
+drv-step: netlists
+	signoff sim $(CONFIG) drv_step --corner ss_cold
