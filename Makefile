@@ -6,7 +6,7 @@ CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists cosim sim test tcltest drv-step clean
+.PHONY: all netlists cosim sim test tcltest drv-step blocks clean
 
 all: netlists cosim
 
@@ -68,3 +68,16 @@ bench-%: netlists cosim
 # DR-1: the largest bottom-plate step at ss_cold with cap high
 drv-step: netlists
 	signoff sim $(CONFIG) drv_step --corner ss_cold
+
+# Every block bench at every corner, for the block tables in doc/blocks.rst: make -j8 blocks
+BLOCK_BENCHES := drv_step cdac_power bootsw bootsw_dc comp_speed
+CORNERS       := tt ss_hot ss_cold ff_cold
+BLOCK_RUNS    := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CORNERS),build/blocks/$(bench)@$(corner).log))
+
+blocks: $(BLOCK_RUNS)
+	@grep -h '^[a-z_0-9]* [a-z_0-9]*: ' $^
+
+build/blocks/%.log: $(NETLISTS)
+	@mkdir -p build/blocks
+	signoff sim $(CONFIG) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
+	  --out build/blocks/$* > $@ 2>&1 || { cat $@; exit 1; }

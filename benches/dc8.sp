@@ -29,8 +29,20 @@ VINN inn_src 0 PWL(0 {vcm-(code0-256)*lsb/2}
 + 386.5n {vcm-(code7-256)*lsb/2} 388.5n {vcm-(code8-256)*lsb/2})
 
 .control
-save v(inp_src) v(inn_src) v(vdd) v(vref_src) i(Vvdd) i(Vvref)
+save v(inp_src) v(inn_src) v(vdd) v(vref_src) i(Vvdd) i(Vvref) v(xana.clkc) v(outn) v(xana.gn14)
 tran 20p 466n 0 20p
+
+* CYCLE BUDGET
+* Decision 1 of the first kept conversion (the tenth CLKC rise) resolves low,
+* so OUTN rises and the N side's line 14 gate follows.
+let half = v(vdd)[0] / 2
+meas tran clkc_rise when v(xana.clkc)=$&half rise=10
+meas tran outn_rise when v(outn)=$&half rise=1 td=$&clkc_rise
+meas tran gate_rise when v(xana.gn14)=$&half rise=1 td=$&clkc_rise
+let decision_ns = (outn_rise - clkc_rise) * 1e9
+let logic_ns = (gate_rise - outn_rise) * 1e9
+print decision_ns
+print logic_ns
 
 * POWER
 * VDD and the reference source over the eight conversions, from the first

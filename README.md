@@ -30,7 +30,34 @@ VREF ─10Ω─[sar9_decap]──────┘ supply of the drivers
 
 All figures are from the schematics (transistors with junction areas and estimated wire loads),
 with the controller in d_cosim. None comes from an extracted layout or from the model, which do
-not exist yet. RESULTS_TABLE
+not exist yet. The rows and their limits are the specification's. Figures are from the
+`signoff run` of `make test` on 2026-12-20, over the corners tt (1.8 V, 27 C), ss_hot (1.7 V,
+85 C), ss_cold (1.7 V, -10 C) and ff_cold (1.9 V, -10 C).
+
+| row | limit | result | corners | status |
+|---|---|---|---|---|
+| function_tt, endpoint error of eight DC inputs | at most 2 LSB | 0.661 LSB | tt | met |
+| linearity, the same at every corner | at most 2 LSB | 0.408 to 0.661 LSB | all four | met |
+| monotonic, least code step of the eight | at least 1 code | 56 to 57 codes | all four | met |
+| cm_move, comparator common-mode spread in a conversion | at most 40 mV | 5.42 to 5.62 mV | all four | met |
+| offset_sigma, 30 fixed-seed mismatch samples | at most 4 mV | 2.56 to 2.74 mV | all four | met |
+| offset_sigma_stretch | at most 2 mV | 2.74 mV | all four | missed (stretch) |
+| power, VDD and VREF at 20 MS/s | at most 1.2 mW | 0.203 mW | tt | met |
+| dnl, inl_stretch, sndr, agreement | | not measured | | the model is not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not measured | | the controller's bench and flow are not built |
+| unresolved_decision (the project's own row) | 0 codes | 0 codes | tt | met, in d_cosim |
+
+The dc8 codes at tt are below. The inner inputs sit 2.5 to 5.5 LSB from the major transitions,
+on the side where a late DAC step would flip the decision, and the first conversion after reset
+is converted and left out of the line.
+
+| ideal code | 300.5 (after reset) | 7.7 | 69.5 | 133.5 | 189.5 | 323.5 | 379.5 | 443.5 | 504.3 |
+|---|---|---|---|---|---|---|---|---|---|
+| code at tt | 300 | 5 | 68 | 132 | 188 | 324 | 380 | 444 | 506 |
+
+The block figures behind these rows are in `doc/blocks.rst`, the review of the plan in
+`doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`. Every open item
+is in `signoff/pending`, which `make test` prints.
 
 ## Interface
 
