@@ -1,5 +1,3 @@
-* sar9 bench harness: supplies, clock, reset, controller and the converter
-
 * SUPPLIES
 Vvdd vdd 0 {vdd}
 Vbench vdd_bench 0 {vdd}

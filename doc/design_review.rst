@@ -20,7 +20,7 @@ that made them.
        ss_cold, so the *b* half of the largest pair rises too slowly.
      - Breaks linearity, monotonic and cm_move at ss_cold.
      - Pull-ups are pfet_01v8_lvt at L = 0.35 um with the n-well at VREF,
-       sized at ss_cold with cap high. No nfet helper, since sar9_drv has no
+       sized at ss_cold with cap high. No parallel nfet, since sar9_drv has no
        VDD port.
      - ``make drv-step`` (drv_step at ss_cold). drv_step at ss_cold (``make -j8 blocks``, 2026-12-20, schematic) settles the largest step to 1/4 LSB in 1.65 ns, against 2.0 ns. The first cut with 40 um pull-ups took 2.78 ns.
    * - DR-2

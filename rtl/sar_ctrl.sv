@@ -63,17 +63,13 @@ module sar_ctrl (
 
   for (genvar k = 1; k <= 9; k++) begin : g_bit
     always_latch begin
-      if (!conv)
+      if (!conv) begin
         high[k] = 1'b0;
-      else if (clk && pointer[k] && outp)
-        high[k] = 1'b1;
-    end
-
-    always_latch begin
-      if (!conv)
-        low[k] = 1'b0;
-      else if (clk && pointer[k] && outn)
-        low[k] = 1'b1;
+        low[k]  = 1'b0;
+      end else if (clk && pointer[k]) begin
+        if (outp) high[k] = 1'b1;
+        if (outn) low[k]  = 1'b1;
+      end
     end
   end
 

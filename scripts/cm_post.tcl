@@ -1,4 +1,3 @@
-# Comparator common-mode movement of the cm bench, from its run folder
 source [file join [file dirname [file normalize [info script]]] sar9_measure.tcl]
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]

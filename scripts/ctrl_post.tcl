@@ -1,4 +1,3 @@
-# Codes of the ctrl_unresolved bench against the codes the controller must give
 source [file join [file dirname [file normalize [info script]]] sar9_measure.tcl]
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Reads step.txt and array.txt written by benches/drv_step.sp and prints the step figures.
 
 set quarter_lsb [expr {1.8 / 512 / 4}]
 set lines {14 13 12 11 10 9 8 7 6 5 4 3 2 1 0}

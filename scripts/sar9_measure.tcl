@@ -90,22 +90,14 @@ proc ::sar9::read_table {path} {
 
 # WAVEFORMS
 
-proc ::sar9::state_at {changes time} {
-  set state [lindex $changes 0 1]
-  foreach change $changes {
-    if {[lindex $change 0] > $time} break
-    set state [lindex $change 1]
-  }
-  return $state
-}
-
-proc ::sar9::last_change_before {changes time} {
-  set last {}
+# The last {time level} of a node at or before time; the first entry is its level at time 0
+proc ::sar9::change_at {changes time} {
+  set found [lindex $changes 0]
   foreach change [lrange $changes 1 end] {
     if {[lindex $change 0] > $time} break
-    set last [lindex $change 0]
+    set found $change
   }
-  return $last
+  return $found
 }
 
 proc ::sar9::edges {changes level} {
@@ -168,12 +160,11 @@ proc ::sar9::codes_at_done {events bits done setup} {
     set code 0
     foreach name $bits {
       set changes [dict get $events $name]
-      set level [state_at $changes $rise]
+      lassign [change_at $changes $rise] last level
       if {$level ni {0 1}} {
         error "$name is '$level' at the rise of $done at $rise s"
       }
-      set last [last_change_before $changes $rise]
-      if {$last ne "" && $rise - $last < $setup} {
+      if {$last != [lindex $changes 0 0] && $rise - $last < $setup} {
         error [format "%s changed %.3g ns before %s rose at %.4g ns, inside the %.3g ns setup" \
           $name [expr {($rise - $last) * 1e9}] $done [expr {$rise * 1e9}] [expr {$setup * 1e9}]]
       }

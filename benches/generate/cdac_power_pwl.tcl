@@ -1,5 +1,3 @@
-# Writes the driver-input PWL sources of benches/cdac_power.sp to standard output.
-# Run: tclsh benches/generate/cdac_power_pwl.tcl
 set T [expr {50.0/12}]
 set patterns {{1 0 1 0 1 0 1 0} {0 1 1 0 0 1 0 1}}
 set tr 0.1

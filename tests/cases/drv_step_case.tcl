@@ -1,9 +1,7 @@
-# Writes a synthetic step.txt and array.txt into a folder.
-# Usage: tclsh drv_step_case.tcl DIR TAU_NS SKEW_NS
-# The tops settle exponentially with TAU_NS from the earlier of the two input edges (50 % at 2.05 ns),
-# and line 14's edge comes SKEW_NS after line 13's (negative: before).
-
 lassign $argv dir tau_ns skew_ns
+
+# The tops settle with tau_ns from the earlier input edge (50 % at 2.05 ns), and
+# line 14's edge comes skew_ns after line 13's (before, where negative).
 set tau [expr {$tau_ns * 1e-9}]
 set skew [expr {$skew_ns * 1e-9}]
 set vdd 1.8

@@ -1,5 +1,3 @@
-# Writes the held-sample records of tests/bootsw_thd.test. Run: tclsh tests/cases/make_bootsw_cases.tcl
-
 set here [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1)}]
 

@@ -1,5 +1,3 @@
-# Writes the dc8 post's test folders under tests/cases. Run: tclsh tests/cases/make_cases.tcl
-
 set here [file dirname [file normalize [info script]]]
 set lsb [expr {1.8 / 512}]
 set vcm 0.9

@@ -1,5 +1,3 @@
-# Writes the synthetic ramp records of tests/comp_offset.test. Run: tclsh tests/cases/make_comp_cases.tcl
-
 set here [file dirname [file normalize [info script]]]
 set period 4.1667e-9
 set high 2.0833e-9

@@ -1,5 +1,3 @@
-# Writes xschem/sar9_bootsw.sch with labels exactly on the kit symbols' pins.
-# Run: tclsh xschem/generate/sar9_bootsw.tcl xschem/sar9_bootsw.sch
 set out [open [lindex $argv 0] w]
 puts $out "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 puts $out "T {Written by xschem/generate/sar9_bootsw.tcl, which places each label on its pin} -400 -460 0 0 0.3 0.3 {}"

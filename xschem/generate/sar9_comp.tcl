@@ -1,6 +1,3 @@
-# Writes xschem/sar9_comp.sch from its device table, on a plain grid with a label on every pin.
-# Run: tclsh xschem/generate/sar9_comp.tcl
-
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 # DEVICES

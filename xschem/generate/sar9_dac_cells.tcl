@@ -1,5 +1,3 @@
-# Writes the sar9_cdac, sar9_drv and sar9_decap schematics with labels on the pins.
-# Run: tclsh xschem/generate/sar9_dac_cells.tcl
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set units {14 64 13 64 12 32 11 32 10 16 9 16 8 8 7 8 6 4 5 4 4 2 3 2 2 2 1 1 0 1}
 set role {14 "64 Cu half a" 13 "64 Cu half b" 12 "32 Cu half a" 11 "32 Cu half b" 10 "16 Cu half a" 9 "16 Cu half b" 8 "8 Cu half a" 7 "8 Cu half b" 6 "4 Cu half a" 5 "4 Cu half b" 4 "2 Cu half a" 3 "2 Cu half b" 2 "2 Cu monotonic" 1 "1 Cu monotonic" 0 "1 Cu dummy"}
