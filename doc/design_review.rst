@@ -22,7 +22,10 @@ that made them.
      - Pull-ups are pfet_01v8_lvt at L = 0.35 um with the n-well at VREF,
        sized at ss_cold with cap high. No parallel nfet, since sar9_drv has no
        VDD port.
-     - ``make drv-step`` (drv_step at ss_cold). drv_step at ss_cold (``make -j8 blocks``, 2026-12-20, schematic) settles the largest step to 1/4 LSB in 1.65 ns, against 2.0 ns. The first cut with 40 um pull-ups took 2.78 ns.
+     - ``make drv-step``. In the ``make -j8 blocks`` run of 2026-12-20
+       (schematic) drv_step at ss_cold settles the largest step to 1/4 LSB
+       in 1.65 ns, against 2.0 ns. The first cut with 40 um pull-ups took
+       2.78 ns.
    * - DR-2
      - A decision captured by a register leaves only the low half cycle for
        the DAC to settle.
@@ -31,7 +34,13 @@ that made them.
        comparator's return-to-zero outputs while a registered one-hot pointer
        selects the bit, and drive the DAC at once.
      - dc8 at every corner, with the inner inputs of R2-1. Cycle budget
-       from the dc8 run at tt of ``signoff sim`` on 2026-12-20 (schematic): comparator 0.27 ns from CLKC to OUTN for the first kept conversion, logic path 1.29 ns from OUTN to the line 14 driver gate (kit buffers, bridges and the 1.07 ns slow-corner latch delay), and drv_step settling 1.14 ns, so 2.70 of the 4.17 ns cycle. At the slow corners the block figures give 0.66 ns (comp_speed at 0.5 LSB, ss_cold), about 1.3 ns and 1.65 ns, which leaves about 0.5 ns.
+       from the dc8 runs in the sign-off run of ``make test`` on 2026-12-20
+       (schematic): at tt the comparator takes 0.27 ns from CLKC to OUTN on
+       the first kept decision, the logic path 1.29 ns from OUTN to the line
+       14 driver gate (kit buffers, bridges and the 1.07 ns slow-corner latch
+       delay), and drv_step settles in 1.14 ns, so 2.70 of the 4.17 ns cycle.
+       At ss_cold the logic path is 1.33 ns, and with comp_speed's 0.66 ns
+       for 0.5 LSB and drv_step's 1.65 ns about 0.5 ns is left.
    * - DR-3
      - Evenly spaced dc8 inputs sit far from the major transitions, so an
        unsettled step changes no code.
@@ -47,14 +56,19 @@ that made them.
        sampling state for at least one cycle, then tracks for three cycles.
        dc8 leaves the first conversion out of its line.
      - dc8 prints first_code for its first conversion (input at ideal code
-       300.5). In the sign-off run of ``make test`` on 2026-12-20 the first conversion gives 300 at every corner.
+       300.5). In the sign-off run of ``make test`` on 2026-12-20 it gives
+       300 at every corner.
    * - DR-5
      - At cap low the top-plate parasitic can push 256 Cu/CT below the 0.988
        that +/-0.97 FS needs with a 3-sigma offset.
      - Degrades margin.
      - Unit of 3 x 3 um (19.85 fF at tt, 16.61 fF at cap low), Cp budgeted
        at 50 fF per side, TOPP and TOPN routed apart, no unit dropped yet.
-     - drv_step prints cu_ratio. At ff_cold (cap low) 256 Cu/CT is 0.9883 against 0.988, from the schematic's estimated loads (``make -j8 blocks``). dc8's end codes at ff_cold are 5 and 506, at least 4 codes clear of 0 and 511. The margin is thin and is to be checked against the extraction of the drawn array.
+     - drv_step prints cu_ratio. At ff_cold (cap low) 256 Cu/CT is 0.9883
+       against 0.988, from the schematic's estimated loads (``make -j8
+       blocks``). dc8's end codes at ff_cold are 5 and 506, at least 4 codes
+       clear of 0 and 511. The margin is thin and is to be checked against
+       the extraction of the drawn array.
    * - DR-6
      - Model weights taken from the DAC's own capacitors miss the gain error
        of Cp, about 3 LSB at the ends.
@@ -74,7 +88,10 @@ that made them.
      - The run time was over the 30-minute aim.
      - Breaks CI's aim.
      - Benches sized to the plan's table of CPU minutes.
-     - The sign-off run of ``make test`` on 2026-12-20 took 6.5 minutes on 8 cores and 47 CPU minutes: dc8 4.5 minutes a run (plan 6), cm 2.5 (plan 2.5) and comp 9 s a sample (plan 15 s), against the plan's table. The model, agree, logic and flow benches and the faults are not built.
+     - The sign-off run of ``make test`` on 2026-12-20 took 6.4 minutes on
+       8 cores and 48 CPU minutes: dc8 5.0 minutes a run (plan 6), cm 2.3
+       (plan 2.5) and comp 9 s a sample (plan 15 s). The model, agree,
+       logic and flow benches and the faults are not built yet.
    * - R2-1
      - Inputs half an LSB past a transition sit where a lagging step gives
        the same decision, so a 20 LSB lag leaves all eight codes unchanged.
@@ -102,7 +119,10 @@ that made them.
        error Ron(v) C dv/dt, which gives -45 dBc of third harmonic at
        9.94 MHz when Ron doubles at the ends.
      - The SNDR row can pass with a real SNDR below 50 dB.
-     - The bootstrapped switch is run with a full-scale 9.94 MHz sine through
-       100 ohm into CT. The model, when built, takes the held error as a
-       function of input and slope.
-     - bootsw at 9.6875 MHz (31/64 of 20 MS/s, the nearest coherent tone for 64 samples) gives THD of -83.2 dBc at tt and -76.6 to -80.1 dBc at the other corners, with Ron spread within 3.6 % (``make -j8 blocks``). The model's sampler is on the pending list.
+     - The bootstrapped switch is run with a full-scale sine near Nyquist
+       through 100 ohm into CT. The model, when built, takes the held error
+       as a function of input and slope.
+     - bootsw at 9.6875 MHz (31/64 of 20 MS/s, the coherent tone nearest
+       9.94 MHz for 64 samples) gives THD of -83.2 dBc at tt and -76.6 to
+       -80.1 dBc at the other corners, with a Ron spread within 3.6 %
+       (``make -j8 blocks``). The model's sampler is on the pending list.
