@@ -23,7 +23,6 @@ module sar_ctrl (
 
   logic [3:0] step, step_next;
   logic [9:1] pointer;             // one-hot, bit k is decision k
-  logic       busy;                // a conversion is under way
 
   always_comb begin
     unique case (step)
@@ -40,7 +39,6 @@ module sar_ctrl (
       sample  <= 1'b0;
       conv    <= 1'b0;
       pointer <= '0;
-      busy    <= 1'b0;
     end else begin
       step    <= step_next;
       sample  <= step_next == LAST || step_next == 4'd0 || step_next == 4'd1;
@@ -48,10 +46,6 @@ module sar_ctrl (
       pointer <= '0;
       if (step_next >= 4'd2 && step_next <= 4'd10)
         pointer[step_next - 4'd1] <= 1'b1;
-      if (step_next == 4'd2)
-        busy <= 1'b1;
-      else if (step_next == LAST)
-        busy <= 1'b0;
     end
   end
 
@@ -95,7 +89,7 @@ module sar_ctrl (
   // RESULT
   // A decision that did not resolve sets neither latch. The code then takes
   // that bit as 1 and every lower bit as 0, which is the threshold the DAC
-  // was left at, instead of an error of up to half the range.
+  // was left at, instead of an error of up to a quarter of full scale.
   function automatic logic [8:0] resolved_code(input logic [9:1] h, input logic [9:1] l);
     logic [8:0] value;
     logic       open;
@@ -114,21 +108,20 @@ module sar_ctrl (
     return value;
   endfunction
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      code <= '0;
-    else if (busy && step_next == LAST)
-      code <= resolved_code(high, low);
-  end
-
   // DONE rises half a cycle after the code load, so CODE has that long to settle
-  logic loaded;
+  logic finishing, loaded;
+
+  assign finishing = conv && step_next == LAST;
 
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
+      code   <= '0;
       loaded <= 1'b0;
-    else
-      loaded <= busy && step_next == LAST;
+    end else begin
+      if (finishing)
+        code <= resolved_code(high, low);
+      loaded <= finishing;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
