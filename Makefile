@@ -1,5 +1,3 @@
-# sar9 build, simulation and sign-off
-
 SHELL    := /bin/bash
 CELLS    := sar9_bootsw sar9_cdac sar9_drv sar9_comp sar9_decap
 CONFIG   := signoff/sar9.toml
