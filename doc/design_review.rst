@@ -88,10 +88,12 @@ that made them.
      - The run time was over the 30-minute aim.
      - Breaks CI's aim.
      - Benches sized to the plan's table of CPU minutes.
-     - The sign-off run of ``make test`` on 2026-12-20 took 6.4 minutes on
-       8 cores and 48 CPU minutes: dc8 5.0 minutes a run (plan 6), cm 2.3
-       (plan 2.5) and comp 9 s a sample (plan 15 s). The model, agree,
-       logic and flow benches and the faults are not built yet.
+     - Two clean-clone runs of ``.ci/run`` on 2026-12-20 took 6.4 and 8.3
+       minutes on 8 cores (48 and 59 CPU minutes). A dc8 run took 5.0 and
+       6.7 minutes (plan 6), cm 2.3 and 3.5 (plan 2.5) and a comp sample 9
+       and 10 s (plan 15 s). dc8 and cm are to be shortened before benches
+       are added. The model, agree, logic and flow benches and the faults
+       are not built yet.
    * - R2-1
      - Inputs half an LSB past a transition sit where a lagging step gives
        the same decision, so a 20 LSB lag leaves all eight codes unchanged.
