@@ -2,7 +2,7 @@
 
 * CLOCK AND RESET
 Vclk clk 0 PULSE(0 1.8 1n 100p 100p 1.9833n 4.1667n)
-Vrst rst 0 PWL(0 0 5n 0 5.2n 1.8)
+Vrst rst_src 0 PWL(0 0 5n 0 5.2n 1.8)
 
 * COMPARATOR PATTERN
 * Decision k is evaluated from 24.38 + 4.1667 (k - 1) ns. The first conversion
@@ -24,13 +24,7 @@ Rp outp 0 1meg
 Rn outn 0 1meg
 
 * CONTROLLER
-Ain [clk rst outp outn] [clk_d rst_d outp_d outn_d] bridge_in
-.model bridge_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p)
-Actrl [clk_d rst_d outp_d outn_d]
-+ [code8 code7 code6 code5 code4 code3 code2 code1 code0 done
-+  sample conv dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+  dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] controller
-.model controller d_cosim(simulation="$ROOT/build/sar_ctrl.so" delay=0.95n)
+.include $ROOT/benches/sar9_controller.spice
 
 .control
 tran 20p 120n 0 20p

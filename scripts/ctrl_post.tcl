@@ -5,9 +5,8 @@ set expected {320 511}             ;# 1 0 then the unresolved bit as 1 and zeros
 
 if {[catch {
   set events [::sar9::read_events [file join $folder ctrl_events.txt]]
-  set bits {}
-  for {set bit 8} {$bit >= 0} {incr bit -1} { lappend bits code$bit }
-  set codes [lmap entry [::sar9::codes_at_done $events $bits done 1e-9] { lindex $entry 1 }]
+  set codes [::sar9::codes_at_done $events $::sar9::code_nodes done $::sar9::code_setup]
+  set codes [lmap entry $codes { lindex $entry 1 }]
   if {[llength $codes] != [llength $expected]} {
     error "DONE rose [llength $codes] times, not [llength $expected]"
   }

@@ -2,22 +2,18 @@ source [file join [file dirname [file normalize [info script]]] sar9_measure.tcl
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
 set conversions 9                  ;# one discarded after reset, then eight
-set setup 1e-9                     ;# CODE must hold this long before DONE rises
 
 if {[catch {
   set events [::sar9::read_events [file join $folder dc8_events.txt]]
   set table [::sar9::read_table [file join $folder dc8_inputs.txt]]
-  set bits {}
-  for {set bit 8} {$bit >= 0} {incr bit -1} { lappend bits code$bit }
-
-  set codes [::sar9::codes_at_done $events $bits done $setup]
+  set codes [::sar9::codes_at_done $events $::sar9::code_nodes done $::sar9::code_setup]
   if {[llength $codes] != $conversions} {
     error "DONE rose [llength $codes] times, not $conversions"
   }
+  set times [dict get $table time]
   set points {}
   foreach entry [::sar9::sampling_instants $events sample $codes] {
     lassign $entry instant code
-    set times [dict get $table time]
     set difference [expr {[::sar9::value_at $times [dict get $table inp] $instant] \
                         - [::sar9::value_at $times [dict get $table inn] $instant]}]
     lappend points [list [expr {256 + $difference / $::sar9::lsb}] $code]

@@ -3,6 +3,8 @@ package provide sar9measure 1.0
 
 namespace eval ::sar9 {
   variable lsb [expr {1.8 / 512}]   ;# volts, differential
+  variable code_nodes {code8 code7 code6 code5 code4 code3 code2 code1 code0}
+  variable code_setup 1e-9          ;# CODE must hold this long before DONE rises
 }
 
 # READERS
