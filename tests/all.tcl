@@ -6,7 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set log [file join [pwd] build tcltest.log]
 file mkdir [file dirname $log]
 file delete $log
-tcltest::configure -testdir $here -singleproc 1 -outfile $log -errfile $log {*}$argv
+tcltest::configure -testdir $here -tmpdir [file dirname $log] -singleproc 1 -outfile $log -errfile $log {*}$argv
 tcltest::runAllTests
 
 set handle [open $log]
