@@ -4,7 +4,7 @@ CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists cosim sim test tcltest drv-step blocks schematics cases clean
+.PHONY: all netlists cosim sim test tcltest drv-step blocks cases clean
 
 all: netlists cosim
 
@@ -81,12 +81,7 @@ build/blocks/%.log: $(NETLISTS)
 	  --out build/blocks/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 # GENERATED SOURCES
-# The schematics, the cdac_power sources and the test records are committed; these rewrite them.
-schematics:
-	tclsh xschem/generate/sar9_bootsw.tcl xschem/sar9_bootsw.sch
-	tclsh xschem/generate/sar9_comp.tcl
-	tclsh xschem/generate/sar9_dac_cells.tcl
-
+# The test records are committed; this rewrites them.
 cases:
 	tclsh tests/cases/make_cases.tcl
 	tclsh tests/cases/make_bootsw_cases.tcl

@@ -4,292 +4,240 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/generate/sar9_dac_cells.tcl, which places each label on its pin} -300 -700 0 0 0.3 0.3 {}
-T {Each unit is its own cap_mim_m3_1 instance (xschem instance arrays), so every unit draws
-its own mismatch exactly as the drawn array will, and LVS can match unit for unit.
-One instance per group with m would scale the value but not the kit's mismatch sigma.} -40 -560 0 0 0.3 0.3 {}
-T {Unit 3 x 3 um: 19.9 fF at tt, 16.6 fF at cap low, so 256 Cu / CT stays above 0.988 at ff_cold
-with 50 fF of top-plate parasitics. c0 (capm, met4 side) faces the top plate, c1 (met3 bottom plate) is driven.} -40 -460 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=TOPP}
-C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=TOPN}
-C {devices/ipin.sym} -300 -240 0 0 {name=p3 lab=BP[14:0]}
-C {devices/ipin.sym} -300 -210 0 0 {name=p4 lab=BN[14:0]}
-C {devices/iopin.sym} -300 -180 0 0 {name=p5 lab=VSS}
+T {SPLIT-CAPACITOR DAC ARRAY, 2 x 256 Cu} -200 -420 0 0 0.4 0.4 {}
+T {Every unit is its own cap_mim_m3_1 instance (one instance array per line and side), so each unit draws its own
+mismatch as in the drawn array and LVS can match unit for unit. One instance with m would scale the value but not
+the kit's mismatch sigma.
+Unit 3 x 3 um: 19.9 fF at tt and 16.6 fF at cap low, so 256 Cu / CT stays above 0.988 at ff_cold with 50 fF of
+top-plate parasitics. c0 (capm) faces the top plate and c1 (met3 bottom plate) is driven.} -200 -360 0 0 0.25 0.25 {}
+T {No wire estimates are kept here. The extraction of the drawn array gives the plate and top-plate
+wiring parasitics, and LVS refuses ideal capacitors. The driver-to-array route is CWOUT in sar9_drv.
+Until the extracted array is simulated, the tops carry no wiring load.} 1800 -360 0 0 0.25 0.25 {}
+T {P ARRAY} -200 -70 0 0 0.4 0.4 {}
+T {N ARRAY} -200 270 0 0 0.4 0.4 {}
+T {VSS has no device in the schematic. It stays a port for the
+substrate parasitics that the array's extraction adds.} -170 545 0 0 0.25 0.25 {}
+
+T {line 14, 64 Cu, half a} 10 -130 0 0 0.25 0.25 {}
+T {line 13, 64 Cu, half b} 250 -130 0 0 0.25 0.25 {}
+T {line 12, 32 Cu, half a} 490 -130 0 0 0.25 0.25 {}
+T {line 11, 32 Cu, half b} 730 -130 0 0 0.25 0.25 {}
+T {line 10, 16 Cu, half a} 970 -130 0 0 0.25 0.25 {}
+T {line 9, 16 Cu, half b} 1210 -130 0 0 0.25 0.25 {}
+T {line 8, 8 Cu, half a} 1450 -130 0 0 0.25 0.25 {}
+T {line 7, 8 Cu, half b} 1690 -130 0 0 0.25 0.25 {}
+T {line 6, 4 Cu, half a} 1930 -130 0 0 0.25 0.25 {}
+T {line 5, 4 Cu, half b} 2170 -130 0 0 0.25 0.25 {}
+T {line 4, 2 Cu, half a} 2410 -130 0 0 0.25 0.25 {}
+T {line 3, 2 Cu, half b} 2650 -130 0 0 0.25 0.25 {}
+T {line 2, 2 Cu, monotonic} 2890 -130 0 0 0.25 0.25 {}
+T {line 1, 1 Cu, monotonic} 3130 -130 0 0 0.25 0.25 {}
+T {line 0, 1 Cu, dummy} 3370 -130 0 0 0.25 0.25 {}
+
+T {line 14, 64 Cu, half a} 10 405 0 0 0.25 0.25 {}
+T {line 13, 64 Cu, half b} 250 405 0 0 0.25 0.25 {}
+T {line 12, 32 Cu, half a} 490 405 0 0 0.25 0.25 {}
+T {line 11, 32 Cu, half b} 730 405 0 0 0.25 0.25 {}
+T {line 10, 16 Cu, half a} 970 405 0 0 0.25 0.25 {}
+T {line 9, 16 Cu, half b} 1210 405 0 0 0.25 0.25 {}
+T {line 8, 8 Cu, half a} 1450 405 0 0 0.25 0.25 {}
+T {line 7, 8 Cu, half b} 1690 405 0 0 0.25 0.25 {}
+T {line 6, 4 Cu, half a} 1930 405 0 0 0.25 0.25 {}
+T {line 5, 4 Cu, half b} 2170 405 0 0 0.25 0.25 {}
+T {line 4, 2 Cu, half a} 2410 405 0 0 0.25 0.25 {}
+T {line 3, 2 Cu, half b} 2650 405 0 0 0.25 0.25 {}
+T {line 2, 2 Cu, monotonic} 2890 405 0 0 0.25 0.25 {}
+T {line 1, 1 Cu, monotonic} 3130 405 0 0 0.25 0.25 {}
+T {line 0, 1 Cu, dummy} 3370 405 0 0 0.25 0.25 {}
+
+N -200 -150 0 -150 {lab=TOPP}
+N 0 -150 240 -150 {lab=TOPP}
+N 240 -150 480 -150 {lab=TOPP}
+N 480 -150 720 -150 {lab=TOPP}
+N 720 -150 960 -150 {lab=TOPP}
+N 960 -150 1200 -150 {lab=TOPP}
+N 1200 -150 1440 -150 {lab=TOPP}
+N 1440 -150 1680 -150 {lab=TOPP}
+N 1680 -150 1920 -150 {lab=TOPP}
+N 1920 -150 2160 -150 {lab=TOPP}
+N 2160 -150 2400 -150 {lab=TOPP}
+N 2400 -150 2640 -150 {lab=TOPP}
+N 2640 -150 2880 -150 {lab=TOPP}
+N 2880 -150 3120 -150 {lab=TOPP}
+N 3120 -150 3360 -150 {lab=TOPP}
+
+N 0 -150 0 -30 {lab=TOPP}
+N 240 -150 240 -30 {lab=TOPP}
+N 480 -150 480 -30 {lab=TOPP}
+N 720 -150 720 -30 {lab=TOPP}
+N 960 -150 960 -30 {lab=TOPP}
+N 1200 -150 1200 -30 {lab=TOPP}
+N 1440 -150 1440 -30 {lab=TOPP}
+N 1680 -150 1680 -30 {lab=TOPP}
+N 1920 -150 1920 -30 {lab=TOPP}
+N 2160 -150 2160 -30 {lab=TOPP}
+N 2400 -150 2400 -30 {lab=TOPP}
+N 2640 -150 2640 -30 {lab=TOPP}
+N 2880 -150 2880 -30 {lab=TOPP}
+N 3120 -150 3120 -30 {lab=TOPP}
+N 3360 -150 3360 -30 {lab=TOPP}
+
+N 0 30 0 80 {lab=BP[14]}
+N -60 80 0 80 {lab=BP[14]}
+N 240 30 240 80 {lab=BP[13]}
+N 180 80 240 80 {lab=BP[13]}
+N 480 30 480 80 {lab=BP[12]}
+N 420 80 480 80 {lab=BP[12]}
+N 720 30 720 80 {lab=BP[11]}
+N 660 80 720 80 {lab=BP[11]}
+N 960 30 960 80 {lab=BP[10]}
+N 900 80 960 80 {lab=BP[10]}
+N 1200 30 1200 80 {lab=BP[9]}
+N 1140 80 1200 80 {lab=BP[9]}
+N 1440 30 1440 80 {lab=BP[8]}
+N 1380 80 1440 80 {lab=BP[8]}
+N 1680 30 1680 80 {lab=BP[7]}
+N 1620 80 1680 80 {lab=BP[7]}
+N 1920 30 1920 80 {lab=BP[6]}
+N 1860 80 1920 80 {lab=BP[6]}
+N 2160 30 2160 80 {lab=BP[5]}
+N 2100 80 2160 80 {lab=BP[5]}
+N 2400 30 2400 80 {lab=BP[4]}
+N 2340 80 2400 80 {lab=BP[4]}
+N 2640 30 2640 80 {lab=BP[3]}
+N 2580 80 2640 80 {lab=BP[3]}
+N 2880 30 2880 80 {lab=BP[2]}
+N 2820 80 2880 80 {lab=BP[2]}
+N 3120 30 3120 80 {lab=BP[1]}
+N 3060 80 3120 80 {lab=BP[1]}
+N 3360 30 3360 80 {lab=BP[0]}
+N 3300 80 3360 80 {lab=BP[0]}
+
+N 0 220 0 270 {lab=BN[14]}
+N -60 220 0 220 {lab=BN[14]}
+N 240 220 240 270 {lab=BN[13]}
+N 180 220 240 220 {lab=BN[13]}
+N 480 220 480 270 {lab=BN[12]}
+N 420 220 480 220 {lab=BN[12]}
+N 720 220 720 270 {lab=BN[11]}
+N 660 220 720 220 {lab=BN[11]}
+N 960 220 960 270 {lab=BN[10]}
+N 900 220 960 220 {lab=BN[10]}
+N 1200 220 1200 270 {lab=BN[9]}
+N 1140 220 1200 220 {lab=BN[9]}
+N 1440 220 1440 270 {lab=BN[8]}
+N 1380 220 1440 220 {lab=BN[8]}
+N 1680 220 1680 270 {lab=BN[7]}
+N 1620 220 1680 220 {lab=BN[7]}
+N 1920 220 1920 270 {lab=BN[6]}
+N 1860 220 1920 220 {lab=BN[6]}
+N 2160 220 2160 270 {lab=BN[5]}
+N 2100 220 2160 220 {lab=BN[5]}
+N 2400 220 2400 270 {lab=BN[4]}
+N 2340 220 2400 220 {lab=BN[4]}
+N 2640 220 2640 270 {lab=BN[3]}
+N 2580 220 2640 220 {lab=BN[3]}
+N 2880 220 2880 270 {lab=BN[2]}
+N 2820 220 2880 220 {lab=BN[2]}
+N 3120 220 3120 270 {lab=BN[1]}
+N 3060 220 3120 220 {lab=BN[1]}
+N 3360 220 3360 270 {lab=BN[0]}
+N 3300 220 3360 220 {lab=BN[0]}
+
+N 0 330 0 450 {lab=TOPN}
+N 240 330 240 450 {lab=TOPN}
+N 480 330 480 450 {lab=TOPN}
+N 720 330 720 450 {lab=TOPN}
+N 960 330 960 450 {lab=TOPN}
+N 1200 330 1200 450 {lab=TOPN}
+N 1440 330 1440 450 {lab=TOPN}
+N 1680 330 1680 450 {lab=TOPN}
+N 1920 330 1920 450 {lab=TOPN}
+N 2160 330 2160 450 {lab=TOPN}
+N 2400 330 2400 450 {lab=TOPN}
+N 2640 330 2640 450 {lab=TOPN}
+N 2880 330 2880 450 {lab=TOPN}
+N 3120 330 3120 450 {lab=TOPN}
+N 3360 330 3360 450 {lab=TOPN}
+
+N -200 450 0 450 {lab=TOPN}
+N 0 450 240 450 {lab=TOPN}
+N 240 450 480 450 {lab=TOPN}
+N 480 450 720 450 {lab=TOPN}
+N 720 450 960 450 {lab=TOPN}
+N 960 450 1200 450 {lab=TOPN}
+N 1200 450 1440 450 {lab=TOPN}
+N 1440 450 1680 450 {lab=TOPN}
+N 1680 450 1920 450 {lab=TOPN}
+N 1920 450 2160 450 {lab=TOPN}
+N 2160 450 2400 450 {lab=TOPN}
+N 2400 450 2640 450 {lab=TOPN}
+N 2640 450 2880 450 {lab=TOPN}
+N 2880 450 3120 450 {lab=TOPN}
+N 3120 450 3360 450 {lab=TOPN}
+
+C {devices/iopin.sym} -200 -150 0 1 {name=p1 lab=TOPP}
+C {devices/iopin.sym} -200 450 0 1 {name=p2 lab=TOPN}
+C {devices/ipin.sym} -60 80 0 0 {name=p3 lab=BP[14]}
+C {devices/ipin.sym} 180 80 0 0 {name=p4 lab=BP[13]}
+C {devices/ipin.sym} 420 80 0 0 {name=p5 lab=BP[12]}
+C {devices/ipin.sym} 660 80 0 0 {name=p6 lab=BP[11]}
+C {devices/ipin.sym} 900 80 0 0 {name=p7 lab=BP[10]}
+C {devices/ipin.sym} 1140 80 0 0 {name=p8 lab=BP[9]}
+C {devices/ipin.sym} 1380 80 0 0 {name=p9 lab=BP[8]}
+C {devices/ipin.sym} 1620 80 0 0 {name=p10 lab=BP[7]}
+C {devices/ipin.sym} 1860 80 0 0 {name=p11 lab=BP[6]}
+C {devices/ipin.sym} 2100 80 0 0 {name=p12 lab=BP[5]}
+C {devices/ipin.sym} 2340 80 0 0 {name=p13 lab=BP[4]}
+C {devices/ipin.sym} 2580 80 0 0 {name=p14 lab=BP[3]}
+C {devices/ipin.sym} 2820 80 0 0 {name=p15 lab=BP[2]}
+C {devices/ipin.sym} 3060 80 0 0 {name=p16 lab=BP[1]}
+C {devices/ipin.sym} 3300 80 0 0 {name=p17 lab=BP[0]}
+C {devices/ipin.sym} -60 220 0 0 {name=p18 lab=BN[14]}
+C {devices/ipin.sym} 180 220 0 0 {name=p19 lab=BN[13]}
+C {devices/ipin.sym} 420 220 0 0 {name=p20 lab=BN[12]}
+C {devices/ipin.sym} 660 220 0 0 {name=p21 lab=BN[11]}
+C {devices/ipin.sym} 900 220 0 0 {name=p22 lab=BN[10]}
+C {devices/ipin.sym} 1140 220 0 0 {name=p23 lab=BN[9]}
+C {devices/ipin.sym} 1380 220 0 0 {name=p24 lab=BN[8]}
+C {devices/ipin.sym} 1620 220 0 0 {name=p25 lab=BN[7]}
+C {devices/ipin.sym} 1860 220 0 0 {name=p26 lab=BN[6]}
+C {devices/ipin.sym} 2100 220 0 0 {name=p27 lab=BN[5]}
+C {devices/ipin.sym} 2340 220 0 0 {name=p28 lab=BN[4]}
+C {devices/ipin.sym} 2580 220 0 0 {name=p29 lab=BN[3]}
+C {devices/ipin.sym} 2820 220 0 0 {name=p30 lab=BN[2]}
+C {devices/ipin.sym} 3060 220 0 0 {name=p31 lab=BN[1]}
+C {devices/ipin.sym} 3300 220 0 0 {name=p32 lab=BN[0]}
+C {devices/iopin.sym} -200 560 0 1 {name=p33 lab=VSS}
+
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP14[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=TOPP}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=BP[14]}
-T {line 14, 64 Cu half a} 30 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 120 0 0 0 {name=CBP14 value=47.8f m=1}
-C {devices/lab_pin.sym} 120 -30 0 0 {name=l3 lab=BP[14]}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l4 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 130 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CN14[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l5 lab=TOPN}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l6 lab=BN[14]}
-T {line 14, 64 Cu half a} 30 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 120 500 0 0 {name=CBN14 value=47.8f m=1}
-C {devices/lab_pin.sym} 120 470 0 0 {name=l7 lab=BN[14]}
-C {devices/lab_pin.sym} 120 530 0 0 {name=l8 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 130 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=CP13[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l9 lab=TOPP}
-C {devices/lab_pin.sym} 260 30 0 0 {name=l10 lab=BP[13]}
-T {line 13, 64 Cu half b} 290 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 380 0 0 0 {name=CBP13 value=47.8f m=1}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l11 lab=BP[13]}
-C {devices/lab_pin.sym} 380 30 0 0 {name=l12 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 390 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 500 0 0 {name=CN13[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 260 470 0 0 {name=l13 lab=TOPN}
-C {devices/lab_pin.sym} 260 530 0 0 {name=l14 lab=BN[13]}
-T {line 13, 64 Cu half b} 290 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 380 500 0 0 {name=CBN13 value=47.8f m=1}
-C {devices/lab_pin.sym} 380 470 0 0 {name=l15 lab=BN[13]}
-C {devices/lab_pin.sym} 380 530 0 0 {name=l16 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 390 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=CP12[31:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l17 lab=TOPP}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l18 lab=BP[12]}
-T {line 12, 32 Cu half a} 550 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 0 0 0 {name=CBP12 value=25.4f m=1}
-C {devices/lab_pin.sym} 640 -30 0 0 {name=l19 lab=BP[12]}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l20 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 650 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 500 0 0 {name=CN12[31:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 470 0 0 {name=l21 lab=TOPN}
-C {devices/lab_pin.sym} 520 530 0 0 {name=l22 lab=BN[12]}
-T {line 12, 32 Cu half a} 550 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 500 0 0 {name=CBN12 value=25.4f m=1}
-C {devices/lab_pin.sym} 640 470 0 0 {name=l23 lab=BN[12]}
-C {devices/lab_pin.sym} 640 530 0 0 {name=l24 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 650 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CP11[31:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -30 0 0 {name=l25 lab=TOPP}
-C {devices/lab_pin.sym} 780 30 0 0 {name=l26 lab=BP[11]}
-T {line 11, 32 Cu half b} 810 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 0 0 0 {name=CBP11 value=25.4f m=1}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l27 lab=BP[11]}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l28 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 910 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 500 0 0 {name=CN11[31:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 470 0 0 {name=l29 lab=TOPN}
-C {devices/lab_pin.sym} 780 530 0 0 {name=l30 lab=BN[11]}
-T {line 11, 32 Cu half b} 810 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 500 0 0 {name=CBN11 value=25.4f m=1}
-C {devices/lab_pin.sym} 900 470 0 0 {name=l31 lab=BN[11]}
-C {devices/lab_pin.sym} 900 530 0 0 {name=l32 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 910 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 0 0 0 {name=CP10[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -30 0 0 {name=l33 lab=TOPP}
-C {devices/lab_pin.sym} 1040 30 0 0 {name=l34 lab=BP[10]}
-T {line 10, 16 Cu half a} 1070 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 0 0 0 {name=CBP10 value=14.2f m=1}
-C {devices/lab_pin.sym} 1160 -30 0 0 {name=l35 lab=BP[10]}
-C {devices/lab_pin.sym} 1160 30 0 0 {name=l36 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 1170 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 500 0 0 {name=CN10[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 470 0 0 {name=l37 lab=TOPN}
-C {devices/lab_pin.sym} 1040 530 0 0 {name=l38 lab=BN[10]}
-T {line 10, 16 Cu half a} 1070 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 500 0 0 {name=CBN10 value=14.2f m=1}
-C {devices/lab_pin.sym} 1160 470 0 0 {name=l39 lab=BN[10]}
-C {devices/lab_pin.sym} 1160 530 0 0 {name=l40 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 1170 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CP9[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l41 lab=TOPP}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l42 lab=BP[9]}
-T {line 9, 16 Cu half b} 1330 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1420 0 0 0 {name=CBP9 value=14.2f m=1}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l43 lab=BP[9]}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l44 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 1430 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 500 0 0 {name=CN9[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 470 0 0 {name=l45 lab=TOPN}
-C {devices/lab_pin.sym} 1300 530 0 0 {name=l46 lab=BN[9]}
-T {line 9, 16 Cu half b} 1330 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1420 500 0 0 {name=CBN9 value=14.2f m=1}
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l47 lab=BN[9]}
-C {devices/lab_pin.sym} 1420 530 0 0 {name=l48 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 1430 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 0 0 0 {name=CP8[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 -30 0 0 {name=l49 lab=TOPP}
-C {devices/lab_pin.sym} 1560 30 0 0 {name=l50 lab=BP[8]}
-T {line 8, 8 Cu half a} 1590 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 0 0 0 {name=CBP8 value=8.6f m=1}
-C {devices/lab_pin.sym} 1680 -30 0 0 {name=l51 lab=BP[8]}
-C {devices/lab_pin.sym} 1680 30 0 0 {name=l52 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 1690 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 500 0 0 {name=CN8[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 470 0 0 {name=l53 lab=TOPN}
-C {devices/lab_pin.sym} 1560 530 0 0 {name=l54 lab=BN[8]}
-T {line 8, 8 Cu half a} 1590 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 500 0 0 {name=CBN8 value=8.6f m=1}
-C {devices/lab_pin.sym} 1680 470 0 0 {name=l55 lab=BN[8]}
-C {devices/lab_pin.sym} 1680 530 0 0 {name=l56 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 1690 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 0 0 0 {name=CP7[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l57 lab=TOPP}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l58 lab=BP[7]}
-T {line 7, 8 Cu half b} 1850 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1940 0 0 0 {name=CBP7 value=8.6f m=1}
-C {devices/lab_pin.sym} 1940 -30 0 0 {name=l59 lab=BP[7]}
-C {devices/lab_pin.sym} 1940 30 0 0 {name=l60 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 1950 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 500 0 0 {name=CN7[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 470 0 0 {name=l61 lab=TOPN}
-C {devices/lab_pin.sym} 1820 530 0 0 {name=l62 lab=BN[7]}
-T {line 7, 8 Cu half b} 1850 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1940 500 0 0 {name=CBN7 value=8.6f m=1}
-C {devices/lab_pin.sym} 1940 470 0 0 {name=l63 lab=BN[7]}
-C {devices/lab_pin.sym} 1940 530 0 0 {name=l64 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 1950 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 0 0 0 {name=CP6[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 -30 0 0 {name=l65 lab=TOPP}
-C {devices/lab_pin.sym} 2080 30 0 0 {name=l66 lab=BP[6]}
-T {line 6, 4 Cu half a} 2110 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 0 0 0 {name=CBP6 value=5.8f m=1}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l67 lab=BP[6]}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=l68 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 2210 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 500 0 0 {name=CN6[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 470 0 0 {name=l69 lab=TOPN}
-C {devices/lab_pin.sym} 2080 530 0 0 {name=l70 lab=BN[6]}
-T {line 6, 4 Cu half a} 2110 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 500 0 0 {name=CBN6 value=5.8f m=1}
-C {devices/lab_pin.sym} 2200 470 0 0 {name=l71 lab=BN[6]}
-C {devices/lab_pin.sym} 2200 530 0 0 {name=l72 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 2210 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 0 0 0 {name=CP5[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 -30 0 0 {name=l73 lab=TOPP}
-C {devices/lab_pin.sym} 2340 30 0 0 {name=l74 lab=BP[5]}
-T {line 5, 4 Cu half b} 2370 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2460 0 0 0 {name=CBP5 value=5.8f m=1}
-C {devices/lab_pin.sym} 2460 -30 0 0 {name=l75 lab=BP[5]}
-C {devices/lab_pin.sym} 2460 30 0 0 {name=l76 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 2470 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 500 0 0 {name=CN5[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2340 470 0 0 {name=l77 lab=TOPN}
-C {devices/lab_pin.sym} 2340 530 0 0 {name=l78 lab=BN[5]}
-T {line 5, 4 Cu half b} 2370 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2460 500 0 0 {name=CBN5 value=5.8f m=1}
-C {devices/lab_pin.sym} 2460 470 0 0 {name=l79 lab=BN[5]}
-C {devices/lab_pin.sym} 2460 530 0 0 {name=l80 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 2470 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CP4[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 -30 0 0 {name=l81 lab=TOPP}
-C {devices/lab_pin.sym} 2600 30 0 0 {name=l82 lab=BP[4]}
-T {line 4, 2 Cu half a} 2630 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2720 0 0 0 {name=CBP4 value=4.4f m=1}
-C {devices/lab_pin.sym} 2720 -30 0 0 {name=l83 lab=BP[4]}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l84 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 2730 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=CN4[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2600 470 0 0 {name=l85 lab=TOPN}
-C {devices/lab_pin.sym} 2600 530 0 0 {name=l86 lab=BN[4]}
-T {line 4, 2 Cu half a} 2630 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2720 500 0 0 {name=CBN4 value=4.4f m=1}
-C {devices/lab_pin.sym} 2720 470 0 0 {name=l87 lab=BN[4]}
-C {devices/lab_pin.sym} 2720 530 0 0 {name=l88 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 2730 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 0 0 0 {name=CP3[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 -30 0 0 {name=l89 lab=TOPP}
-C {devices/lab_pin.sym} 2860 30 0 0 {name=l90 lab=BP[3]}
-T {line 3, 2 Cu half b} 2890 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2980 0 0 0 {name=CBP3 value=4.4f m=1}
-C {devices/lab_pin.sym} 2980 -30 0 0 {name=l91 lab=BP[3]}
-C {devices/lab_pin.sym} 2980 30 0 0 {name=l92 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 2990 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 500 0 0 {name=CN3[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 470 0 0 {name=l93 lab=TOPN}
-C {devices/lab_pin.sym} 2860 530 0 0 {name=l94 lab=BN[3]}
-T {line 3, 2 Cu half b} 2890 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2980 500 0 0 {name=CBN3 value=4.4f m=1}
-C {devices/lab_pin.sym} 2980 470 0 0 {name=l95 lab=BN[3]}
-C {devices/lab_pin.sym} 2980 530 0 0 {name=l96 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 2990 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 0 0 0 {name=CP2[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -30 0 0 {name=l97 lab=TOPP}
-C {devices/lab_pin.sym} 3120 30 0 0 {name=l98 lab=BP[2]}
-T {line 2, 2 Cu monotonic} 3150 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3240 0 0 0 {name=CBP2 value=4.4f m=1}
-C {devices/lab_pin.sym} 3240 -30 0 0 {name=l99 lab=BP[2]}
-C {devices/lab_pin.sym} 3240 30 0 0 {name=l100 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 3250 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 500 0 0 {name=CN2[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 470 0 0 {name=l101 lab=TOPN}
-C {devices/lab_pin.sym} 3120 530 0 0 {name=l102 lab=BN[2]}
-T {line 2, 2 Cu monotonic} 3150 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3240 500 0 0 {name=CBN2 value=4.4f m=1}
-C {devices/lab_pin.sym} 3240 470 0 0 {name=l103 lab=BN[2]}
-C {devices/lab_pin.sym} 3240 530 0 0 {name=l104 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 3250 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 0 0 0 {name=CP1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 -30 0 0 {name=l105 lab=TOPP}
-C {devices/lab_pin.sym} 3380 30 0 0 {name=l106 lab=BP[1]}
-T {line 1, 1 Cu monotonic} 3410 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3500 0 0 0 {name=CBP1 value=3.7f m=1}
-C {devices/lab_pin.sym} 3500 -30 0 0 {name=l107 lab=BP[1]}
-C {devices/lab_pin.sym} 3500 30 0 0 {name=l108 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 3510 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3380 500 0 0 {name=CN1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 470 0 0 {name=l109 lab=TOPN}
-C {devices/lab_pin.sym} 3380 530 0 0 {name=l110 lab=BN[1]}
-T {line 1, 1 Cu monotonic} 3410 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3500 500 0 0 {name=CBN1 value=3.7f m=1}
-C {devices/lab_pin.sym} 3500 470 0 0 {name=l111 lab=BN[1]}
-C {devices/lab_pin.sym} 3500 530 0 0 {name=l112 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 3510 540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 0 0 0 {name=CP0 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3640 -30 0 0 {name=l113 lab=TOPP}
-C {devices/lab_pin.sym} 3640 30 0 0 {name=l114 lab=BP[0]}
-T {line 0, 1 Cu dummy} 3670 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3760 0 0 0 {name=CBP0 value=3.7f m=1}
-C {devices/lab_pin.sym} 3760 -30 0 0 {name=l115 lab=BP[0]}
-C {devices/lab_pin.sym} 3760 30 0 0 {name=l116 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 3770 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 500 0 0 {name=CN0 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3640 470 0 0 {name=l117 lab=TOPN}
-C {devices/lab_pin.sym} 3640 530 0 0 {name=l118 lab=BN[0]}
-T {line 0, 1 Cu dummy} 3670 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3760 500 0 0 {name=CBN0 value=3.7f m=1}
-C {devices/lab_pin.sym} 3760 470 0 0 {name=l119 lab=BN[0]}
-C {devices/lab_pin.sym} 3760 530 0 0 {name=l120 lab=VSS}
-T {met3 plate and route to substrate,
-wire estimate (0.7 fF a unit + 3 fF)} 3770 540 0 0 0.15 0.15 {}
-C {devices/capa.sym} 4000 -250 0 0 {name=CWTOPP value=13f m=1}
-C {devices/lab_pin.sym} 4000 -280 0 0 {name=l121 lab=TOPP}
-C {devices/lab_pin.sym} 4000 -220 0 0 {name=l122 lab=VSS}
-T {top-plate routing, wire estimate} 4020 -210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4000 250 0 0 {name=CWTOPN value=13f m=1}
-C {devices/lab_pin.sym} 4000 220 0 0 {name=l123 lab=TOPN}
-C {devices/lab_pin.sym} 4000 280 0 0 {name=l124 lab=VSS}
-T {top-plate routing, wire estimate} 4020 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=CP13[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=CP12[31:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=CP11[31:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 0 0 0 {name=CP10[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CP9[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=CP8[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=CP7[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=CP6[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 0 0 0 {name=CP5[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CP4[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 0 0 0 {name=CP3[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 0 0 0 {name=CP2[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 0 0 0 {name=CP1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 0 0 0 {name=CP0 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 2 1 {name=CN14[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 300 2 1 {name=CN13[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 300 2 1 {name=CN12[31:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 300 2 1 {name=CN11[31:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 300 2 1 {name=CN10[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 2 1 {name=CN9[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 300 2 1 {name=CN8[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 300 2 1 {name=CN7[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 300 2 1 {name=CN6[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 300 2 1 {name=CN5[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 2 1 {name=CN4[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 300 2 1 {name=CN3[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 300 2 1 {name=CN2[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 300 2 1 {name=CN1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 300 2 1 {name=CN0 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}

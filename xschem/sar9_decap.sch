@@ -4,11 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/generate/sar9_dac_cells.tcl, which places each label on its pin} -300 -700 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VREF}
-C {devices/iopin.sym} -300 -270 0 0 {name=p2 lab=VSS}
-T {20 plates of 22.24 x 22.24 um, 20.05 pF at tt, so 10 ohm x C is 0.2 ns.
-c1 (met3 bottom plate) goes to VSS to keep its substrate parasitic off VREF.} -40 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CD[19:0] model=cap_mim_m3_1 W=22.24 L=22.24 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=VREF}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
+T {REFERENCE DECOUPLING} 0 -280 0 0 0.4 0.4 {}
+T {23 identical plates of 22.24 x 22.24 um give 23.06 pF at tt, 20.35 pF at cap low (ff_cold)
+and 25.93 pF at cap high (ss corners), against a floor of 20 pF at cap low. The values come from
+an AC run of the netlisted cell at 1 MHz with the kit's corner model files. With the 10 ohm
+reference feed, RC is 0.23 ns at tt and 0.26 ns at cap high.} 0 -220 0 0 0.25 0.25 {}
+T {c1 (met3 bottom plate) goes to VSS to keep
+its substrate parasitic off VREF.} 240 50 0 0 0.25 0.25 {}
+N 0 -80 200 -80 {lab=VREF}
+N 200 -80 200 -30 {lab=VREF}
+N 0 80 200 80 {lab=VSS}
+N 200 30 200 80 {lab=VSS}
+C {devices/iopin.sym} 0 -80 0 1 {name=p1 lab=VREF}
+C {devices/iopin.sym} 0 80 0 1 {name=p2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=CD[22:0] model=cap_mim_m3_1 W=22.24 L=22.24 MF=1 spiceprefix=X}
