@@ -8,12 +8,12 @@ Vcm vcm 0 {vcm}
 
 * REFERENCE AND ARRAY
 Xdecap vref 0 sar9_decap
-Xdrvp vref 0 inp14 inp13 inp12 inp11 inp10 inp9 inp8 inp7 inp6 inp5 inp4 inp3 inp2 inp1 inp0
-+ bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sar9_drv
-Xdrvn vref 0 inn14 inn13 inn12 inn11 inn10 inn9 inn8 inn7 inn6 inn5 inn4 inn3 inn2 inn1 inn0
-+ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sar9_drv
-Xcdac topp topn bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
-+ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 sar9_cdac
+Xdrvp vref 0 inp14 inp13 inp12 inp11 inp10 inp9 inp8 inp7 inp6 inp5 inp4 inp3 inp2 inp1
++ bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 sar9_drv
+Xdrvn vref 0 inn14 inn13 inn12 inn11 inn10 inn9 inn8 inn7 inn6 inn5 inn4 inn3 inn2 inn1
++ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 sar9_drv
+Xcdac topp topn bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1
++ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 sar9_cdac
 
 * TOP-PLATE LOADS
 Cswp topp 0 12f
@@ -46,7 +46,6 @@ Vap4 ap4 0 PWL(0 0 84.717n 0 84.817n {vdd} 97.917n {vdd} 98.017n 0)
 Vap3 ap3 0 PWL(0 {vdd} 34.717n {vdd} 34.817n 0 47.917n 0 48.017n {vdd})
 Vap2 ap2 0 PWL(0 0 38.883n 0 38.983n {vdd} 47.917n {vdd} 48.017n 0)
 Vap1 ap1 0 PWL(0 0 93.050n 0 93.150n {vdd} 97.917n {vdd} 98.017n 0)
-Vap0 ap0 0 PWL(0 0)
 Van14 an14 0 PWL(0 0 63.883n 0 63.983n {vdd} 97.917n {vdd} 98.017n 0)
 Van13 an13 0 PWL(0 {vdd} 13.883n {vdd} 13.983n 0 47.917n 0 48.017n {vdd})
 Van12 an12 0 PWL(0 0 18.050n 0 18.150n {vdd} 47.917n {vdd} 48.017n 0)
@@ -61,7 +60,6 @@ Van4 an4 0 PWL(0 0 34.717n 0 34.817n {vdd} 47.917n {vdd} 48.017n 0)
 Van3 an3 0 PWL(0 {vdd} 84.717n {vdd} 84.817n 0 97.917n 0 98.017n {vdd})
 Van2 an2 0 PWL(0 0 88.883n 0 88.983n {vdd} 97.917n {vdd} 98.017n 0)
 Van1 an1 0 PWL(0 0 43.050n 0 43.150n {vdd} 47.917n {vdd} 48.017n 0)
-Van0 an0 0 PWL(0 0)
 
 * KIT BUFFERS
 * Zero-volt sources sense the charge that each driver input draws from its buffer.
@@ -79,7 +77,6 @@ Xbp4 ap4 0 0 vdd vdd yp4 sky130_fd_sc_hd__buf_1
 Xbp3 ap3 0 0 vdd vdd yp3 sky130_fd_sc_hd__buf_1
 Xbp2 ap2 0 0 vdd vdd yp2 sky130_fd_sc_hd__buf_1
 Xbp1 ap1 0 0 vdd vdd yp1 sky130_fd_sc_hd__buf_1
-Xbp0 ap0 0 0 vdd vdd yp0 sky130_fd_sc_hd__buf_1
 Vsp14 yp14 inp14 0
 Vsp13 yp13 inp13 0
 Vsp12 yp12 inp12 0
@@ -94,7 +91,6 @@ Vsp4 yp4 inp4 0
 Vsp3 yp3 inp3 0
 Vsp2 yp2 inp2 0
 Vsp1 yp1 inp1 0
-Vsp0 yp0 inp0 0
 Xbn14 an14 0 0 vdd vdd yn14 sky130_fd_sc_hd__buf_8
 Xbn13 an13 0 0 vdd vdd yn13 sky130_fd_sc_hd__buf_8
 Xbn12 an12 0 0 vdd vdd yn12 sky130_fd_sc_hd__buf_4
@@ -109,7 +105,6 @@ Xbn4 an4 0 0 vdd vdd yn4 sky130_fd_sc_hd__buf_1
 Xbn3 an3 0 0 vdd vdd yn3 sky130_fd_sc_hd__buf_1
 Xbn2 an2 0 0 vdd vdd yn2 sky130_fd_sc_hd__buf_1
 Xbn1 an1 0 0 vdd vdd yn1 sky130_fd_sc_hd__buf_1
-Xbn0 an0 0 0 vdd vdd yn0 sky130_fd_sc_hd__buf_1
 Vsn14 yn14 inn14 0
 Vsn13 yn13 inn13 0
 Vsn12 yn12 inn12 0
@@ -124,11 +119,10 @@ Vsn4 yn4 inn4 0
 Vsn3 yn3 inn3 0
 Vsn2 yn2 inn2 0
 Vsn1 yn1 inn1 0
-Vsn0 yn0 inn0 0
 
 .control
 set num_threads=1
-save v(vref_ext) i(vref) i(vdd) v(vdd) i(vsp14) i(vsp13) i(vsp12) i(vsp11) i(vsp10) i(vsp9) i(vsp8) i(vsp7) i(vsp6) i(vsp5) i(vsp4) i(vsp3) i(vsp2) i(vsp1) i(vsp0) i(vsn14) i(vsn13) i(vsn12) i(vsn11) i(vsn10) i(vsn9) i(vsn8) i(vsn7) i(vsn6) i(vsn5) i(vsn4) i(vsn3) i(vsn2) i(vsn1) i(vsn0)
+save v(vref_ext) i(vref) i(vdd) v(vdd) i(vsp14) i(vsp13) i(vsp12) i(vsp11) i(vsp10) i(vsp9) i(vsp8) i(vsp7) i(vsp6) i(vsp5) i(vsp4) i(vsp3) i(vsp2) i(vsp1) i(vsn14) i(vsn13) i(vsn12) i(vsn11) i(vsn10) i(vsn9) i(vsn8) i(vsn7) i(vsn6) i(vsn5) i(vsn4) i(vsn3) i(vsn2) i(vsn1)
 tran 10p 100n 0 20p
 let gate = 0
 let gate = gate + (i(vsp14) + abs(i(vsp14))) / 2
@@ -145,7 +139,6 @@ let gate = gate + (i(vsp4) + abs(i(vsp4))) / 2
 let gate = gate + (i(vsp3) + abs(i(vsp3))) / 2
 let gate = gate + (i(vsp2) + abs(i(vsp2))) / 2
 let gate = gate + (i(vsp1) + abs(i(vsp1))) / 2
-let gate = gate + (i(vsp0) + abs(i(vsp0))) / 2
 let gate = gate + (i(vsn14) + abs(i(vsn14))) / 2
 let gate = gate + (i(vsn13) + abs(i(vsn13))) / 2
 let gate = gate + (i(vsn12) + abs(i(vsn12))) / 2
@@ -160,7 +153,6 @@ let gate = gate + (i(vsn4) + abs(i(vsn4))) / 2
 let gate = gate + (i(vsn3) + abs(i(vsn3))) / 2
 let gate = gate + (i(vsn2) + abs(i(vsn2))) / 2
 let gate = gate + (i(vsn1) + abs(i(vsn1))) / 2
-let gate = gate + (i(vsn0) + abs(i(vsn0))) / 2
 meas tran iref avg i(vref) from=0 to=100n
 meas tran vrefavg avg v(vref_ext) from=0 to=100n
 meas tran vddavg avg v(vdd) from=0 to=100n

@@ -8,12 +8,12 @@ Vcm vcm 0 {vcm}
 
 * REFERENCE AND ARRAY
 Xdecap vref 0 sar9_decap
-Xdrvp vref 0 inp14 inp13 inp12 inp11 inp10 inp9 inp8 inp7 inp6 inp5 inp4 inp3 inp2 inp1 inp0
-+ bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sar9_drv
-Xdrvn vref 0 inn14 inn13 inn12 inn11 inn10 inn9 inn8 inn7 inn6 inn5 inn4 inn3 inn2 inn1 inn0
-+ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sar9_drv
-Xcdac topp topn bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
-+ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 sar9_cdac
+Xdrvp vref 0 inp14 inp13 inp12 inp11 inp10 inp9 inp8 inp7 inp6 inp5 inp4 inp3 inp2 inp1
++ bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 sar9_drv
+Xdrvn vref 0 inn14 inn13 inn12 inn11 inn10 inn9 inn8 inn7 inn6 inn5 inn4 inn3 inn2 inn1
++ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 sar9_drv
+Xcdac topp topn bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1
++ bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 sar9_cdac
 
 * TOP-PLATE LOADS
 Cswp topp 0 12f
@@ -29,7 +29,7 @@ Xswp topp hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 
 Xswn topn hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DRIVER INPUTS
-* Sampling state: a halves, monotonic and dummy at VREF (input low), b halves at ground (input high).
+* Sampling state: a halves and monotonic lines at VREF (input low), b halves at ground (input high).
 * At 2 ns the a half of line 14 falls on the P side and the b half of line 13 rises on the N side.
 * At 10.5 ns every P line goes to ground, and at 14 ns every P line goes to VREF.
 .param tr = 100p
@@ -50,7 +50,6 @@ Vap4 ap4 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
 Vap3 ap3 0 PWL(0 {vdd} {t2} {vdd} {t3} {vdd} {t3+tr} 0)
 Vap2 ap2 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
 Vap1 ap1 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vap0 ap0 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
 Van13 an13 0 PWL(0 {vdd} {t1} {vdd} {t1+tr} 0)
 Vlow alow 0 0
 Vhigh ahigh 0 {vdd}
@@ -71,7 +70,6 @@ Xbp4 ap4 0 0 vdd vdd yp4 sky130_fd_sc_hd__buf_1
 Xbp3 ap3 0 0 vdd vdd yp3 sky130_fd_sc_hd__buf_1
 Xbp2 ap2 0 0 vdd vdd yp2 sky130_fd_sc_hd__buf_1
 Xbp1 ap1 0 0 vdd vdd yp1 sky130_fd_sc_hd__buf_1
-Xbp0 ap0 0 0 vdd vdd yp0 sky130_fd_sc_hd__buf_1
 Vsp14 yp14 inp14 0
 Vsp13 yp13 inp13 0
 Vsp12 yp12 inp12 0
@@ -86,7 +84,6 @@ Vsp4 yp4 inp4 0
 Vsp3 yp3 inp3 0
 Vsp2 yp2 inp2 0
 Vsp1 yp1 inp1 0
-Vsp0 yp0 inp0 0
 Xbn14 alow 0 0 vdd vdd inn14 sky130_fd_sc_hd__buf_8
 Xbn13 an13 0 0 vdd vdd inn13 sky130_fd_sc_hd__buf_8
 Xbn12 alow 0 0 vdd vdd inn12 sky130_fd_sc_hd__buf_4
@@ -101,15 +98,14 @@ Xbn4 alow 0 0 vdd vdd inn4 sky130_fd_sc_hd__buf_1
 Xbn3 ahigh 0 0 vdd vdd inn3 sky130_fd_sc_hd__buf_1
 Xbn2 alow 0 0 vdd vdd inn2 sky130_fd_sc_hd__buf_1
 Xbn1 alow 0 0 vdd vdd inn1 sky130_fd_sc_hd__buf_1
-Xbn0 alow 0 0 vdd vdd inn0 sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
 save v(topp) v(topn) v(vref) v(inp14) v(inn13) v(inp12) v(bp14) v(inp13)
-+ i(vsp14) i(vsp13) i(vsp12) i(vsp11) i(vsp10) i(vsp9) i(vsp8) i(vsp7) i(vsp6) i(vsp5) i(vsp4) i(vsp3) i(vsp2) i(vsp1) i(vsp0)
++ i(vsp14) i(vsp13) i(vsp12) i(vsp11) i(vsp10) i(vsp9) i(vsp8) i(vsp7) i(vsp6) i(vsp5) i(vsp4) i(vsp3) i(vsp2) i(vsp1)
 tran 2p 18.5n 0 5p
 wrdata step.txt v(topp) v(topn) v(vref) v(inp14) v(inn13) v(inp12)
 wrdata array.txt v(topp) v(bp14) v(inp13)
-+ i(vsp14) i(vsp13) i(vsp12) i(vsp11) i(vsp10) i(vsp9) i(vsp8) i(vsp7) i(vsp6) i(vsp5) i(vsp4) i(vsp3) i(vsp2) i(vsp1) i(vsp0)
++ i(vsp14) i(vsp13) i(vsp12) i(vsp11) i(vsp10) i(vsp9) i(vsp8) i(vsp7) i(vsp6) i(vsp5) i(vsp4) i(vsp3) i(vsp2) i(vsp1)
 .endc
 .end

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set quarter_lsb [expr {1.8 / 512 / 4}]
-set lines {14 13 12 11 10 9 8 7 6 5 4 3 2 1 0}
+set lines {14 13 12 11 10 9 8 7 6 5 4 3 2 1}
 
 proc fail {message} {
     puts stderr "drv_step: $message"
@@ -165,7 +165,8 @@ if {$after - $array_edge < 3e-9} {fail "the run ends too soon after the whole-ar
 set top_step [expr {[value_at $time $topp $after] - [value_at $time $topp $before]}]
 set bottom_step [expr {[value_at $time $bp14 $after] - [value_at $time $bp14 $before]}]
 if {abs($bottom_step) < 0.1} {fail "the bottom plates did not step ($bottom_step V)"}
-puts [format "cu_ratio = %.5f" [expr {$top_step / $bottom_step}]]
+# 255 of the 256 Cu of span switch here, because the array has no scale dummy.
+puts [format "cu_ratio = %.5f" [expr {256.0 / 255 * $top_step / $bottom_step}]]
 
 foreach line $lines {
     set charge [integral_from $time [set i$line] $before]

@@ -1,4 +1,4 @@
-.subckt sar9_analog VDD VSS VREF VINP VINN CLK SAMPLE CONV DP14 DP13 DP12 DP11 DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN14 DN13 DN12 DN11 DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 OUTP OUTN
+.subckt sar9_analog VDD VSS VREF VINP VINN CLK SAMPLE CONV DP14 DP13 DP12 DP11 DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DN14 DN13 DN12 DN11 DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 OUTP OUTN
 
 * SAMPLING
 xsample SAMPLE VSS VSS VDD VDD sample_buf sky130_fd_sc_hd__buf_2
@@ -7,9 +7,9 @@ xswitchp VDD VSS VINP TOPP sample_buf sampleb_buf sar9_bootsw
 xswitchn VDD VSS VINN TOPN sample_buf sampleb_buf sar9_bootsw
 
 * DAC
-xdac TOPP TOPN bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 VSS sar9_cdac
-xdriverp VREF VSS gp14 gp13 gp12 gp11 gp10 gp9 gp8 gp7 gp6 gp5 gp4 gp3 gp2 gp1 gp0 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sar9_drv
-xdrivern VREF VSS gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1 gn0 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sar9_drv
+xdac TOPP TOPN bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 VSS sar9_cdac
+xdriverp VREF VSS gp14 gp13 gp12 gp11 gp10 gp9 gp8 gp7 gp6 gp5 gp4 gp3 gp2 gp1 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 sar9_drv
+xdrivern VREF VSS gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 sar9_drv
 xdecap VREF VSS sar9_decap
 
 * DRIVER GATES
@@ -27,7 +27,6 @@ xbufp4 DP4 VSS VSS VDD VDD gp4 sky130_fd_sc_hd__buf_1
 xbufp3 DP3 VSS VSS VDD VDD gp3 sky130_fd_sc_hd__buf_1
 xbufp2 DP2 VSS VSS VDD VDD gp2 sky130_fd_sc_hd__buf_1
 xbufp1 DP1 VSS VSS VDD VDD gp1 sky130_fd_sc_hd__buf_1
-xbufp0 DP0 VSS VSS VDD VDD gp0 sky130_fd_sc_hd__buf_1
 xbufn14 DN14 VSS VSS VDD VDD gn14 sky130_fd_sc_hd__buf_8
 xbufn13 DN13 VSS VSS VDD VDD gn13 sky130_fd_sc_hd__buf_8
 xbufn12 DN12 VSS VSS VDD VDD gn12 sky130_fd_sc_hd__buf_4
@@ -42,7 +41,6 @@ xbufn4 DN4 VSS VSS VDD VDD gn4 sky130_fd_sc_hd__buf_1
 xbufn3 DN3 VSS VSS VDD VDD gn3 sky130_fd_sc_hd__buf_1
 xbufn2 DN2 VSS VSS VDD VDD gn2 sky130_fd_sc_hd__buf_1
 xbufn1 DN1 VSS VSS VDD VDD gn1 sky130_fd_sc_hd__buf_1
-xbufn0 DN0 VSS VSS VDD VDD gn0 sky130_fd_sc_hd__buf_1
 
 * COMPARATOR
 xclkc CLK CONV VSS VSS VDD VDD clkc sky130_fd_sc_hd__and2_4

@@ -53,15 +53,15 @@ test droop-sign "reference below its start reads as a positive droop" -body {
     list $status [format %.2f [figure $output vref_droop_mv]]
 } -result {0 1.47}
 
-test cu-ratio "tops' step over the bottom plates' step" -body {
+test cu-ratio "tops' step over the bottom plates' step, scaled to 256 Cu" -body {
     lassign [run_case [make_case ratio 0.25 0]] status output
-    list $status [format %.3f [figure $output cu_ratio]]
-} -result {0 0.990}
+    list $status [format %.4f [figure $output cu_ratio]]
+} -result {0 0.9939}
 
 test input-charge "input capacitance from the sensed charge" -body {
     lassign [run_case [make_case charge 0.25 0]] status output
-    list $status [format %.0f [figure $output cin_ff_14]] [format %.0f [figure $output cin_ff_0]]
-} -result {0 150 10}
+    list $status [format %.0f [figure $output cin_ff_14]] [format %.0f [figure $output cin_ff_1]]
+} -result {0 150 20}
 
 test missing-input "a run without step.txt fails" -body {
     set dir [makeDirectory empty]

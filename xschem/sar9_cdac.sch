@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {SPLIT-CAPACITOR DAC ARRAY, 2 x 256 Cu} -200 -420 0 0 0.4 0.4 {}
+T {SPLIT-CAPACITOR DAC ARRAY, 2 x 255 Cu} -200 -420 0 0 0.4 0.4 {}
 T {Every unit is its own cap_mim_m3_1 instance (one instance array per line and side), so each unit draws its own
 mismatch as in the drawn array and LVS can match unit for unit. One instance with m would scale the value but not
 the kit's mismatch sigma.
-Unit 3 x 3 um: 19.9 fF at tt and 16.6 fF at cap low, so 256 Cu / CT stays above 0.988 at ff_cold with 50 fF of
-top-plate parasitics. c0 (capm) faces the top plate and c1 (met3 bottom plate) is driven.} -200 -360 0 0 0.25 0.25 {}
+Unit 3 x 3 um: 19.9 fF at tt and 16.6 fF at cap low. The scale dummy unit (line 0) is left out, which buys back
+one Cu of span at cap low and puts line 1 at the centre of the common-centroid array.
+c0 (capm) faces the top plate and c1 (met3 bottom plate) is driven.} -200 -360 0 0 0.25 0.25 {}
 T {No wire estimates are kept here. The extraction of the drawn array gives the plate and top-plate
 wiring parasitics, and LVS refuses ideal capacitors. The driver-to-array route is CWOUT in sar9_drv.
-Until the extracted array is simulated, the tops carry no wiring load.} 1800 -360 0 0 0.25 0.25 {}
+The benches simulate the extraction, and a run with --schematic has no wiring load on the tops.} 1800 -360 0 0 0.25 0.25 {}
 T {P ARRAY} -200 -70 0 0 0.4 0.4 {}
 T {N ARRAY} -200 270 0 0 0.4 0.4 {}
 T {VSS has no device in the schematic. It stays a port for the
@@ -32,7 +33,6 @@ T {line 4, 2 Cu, half a} 2410 -130 0 0 0.25 0.25 {}
 T {line 3, 2 Cu, half b} 2650 -130 0 0 0.25 0.25 {}
 T {line 2, 2 Cu, monotonic} 2890 -130 0 0 0.25 0.25 {}
 T {line 1, 1 Cu, monotonic} 3130 -130 0 0 0.25 0.25 {}
-T {line 0, 1 Cu, dummy} 3370 -130 0 0 0.25 0.25 {}
 
 T {line 14, 64 Cu, half a} 10 405 0 0 0.25 0.25 {}
 T {line 13, 64 Cu, half b} 250 405 0 0 0.25 0.25 {}
@@ -48,7 +48,6 @@ T {line 4, 2 Cu, half a} 2410 405 0 0 0.25 0.25 {}
 T {line 3, 2 Cu, half b} 2650 405 0 0 0.25 0.25 {}
 T {line 2, 2 Cu, monotonic} 2890 405 0 0 0.25 0.25 {}
 T {line 1, 1 Cu, monotonic} 3130 405 0 0 0.25 0.25 {}
-T {line 0, 1 Cu, dummy} 3370 405 0 0 0.25 0.25 {}
 
 N -200 -150 0 -150 {lab=TOPP}
 N 0 -150 240 -150 {lab=TOPP}
@@ -64,7 +63,6 @@ N 2160 -150 2400 -150 {lab=TOPP}
 N 2400 -150 2640 -150 {lab=TOPP}
 N 2640 -150 2880 -150 {lab=TOPP}
 N 2880 -150 3120 -150 {lab=TOPP}
-N 3120 -150 3360 -150 {lab=TOPP}
 
 N 0 -150 0 -30 {lab=TOPP}
 N 240 -150 240 -30 {lab=TOPP}
@@ -80,7 +78,6 @@ N 2400 -150 2400 -30 {lab=TOPP}
 N 2640 -150 2640 -30 {lab=TOPP}
 N 2880 -150 2880 -30 {lab=TOPP}
 N 3120 -150 3120 -30 {lab=TOPP}
-N 3360 -150 3360 -30 {lab=TOPP}
 
 N 0 30 0 80 {lab=BP[14]}
 N -60 80 0 80 {lab=BP[14]}
@@ -110,8 +107,6 @@ N 2880 30 2880 80 {lab=BP[2]}
 N 2820 80 2880 80 {lab=BP[2]}
 N 3120 30 3120 80 {lab=BP[1]}
 N 3060 80 3120 80 {lab=BP[1]}
-N 3360 30 3360 80 {lab=BP[0]}
-N 3300 80 3360 80 {lab=BP[0]}
 
 N 0 220 0 270 {lab=BN[14]}
 N -60 220 0 220 {lab=BN[14]}
@@ -141,8 +136,6 @@ N 2880 220 2880 270 {lab=BN[2]}
 N 2820 220 2880 220 {lab=BN[2]}
 N 3120 220 3120 270 {lab=BN[1]}
 N 3060 220 3120 220 {lab=BN[1]}
-N 3360 220 3360 270 {lab=BN[0]}
-N 3300 220 3360 220 {lab=BN[0]}
 
 N 0 330 0 450 {lab=TOPN}
 N 240 330 240 450 {lab=TOPN}
@@ -158,7 +151,6 @@ N 2400 330 2400 450 {lab=TOPN}
 N 2640 330 2640 450 {lab=TOPN}
 N 2880 330 2880 450 {lab=TOPN}
 N 3120 330 3120 450 {lab=TOPN}
-N 3360 330 3360 450 {lab=TOPN}
 
 N -200 450 0 450 {lab=TOPN}
 N 0 450 240 450 {lab=TOPN}
@@ -174,7 +166,6 @@ N 2160 450 2400 450 {lab=TOPN}
 N 2400 450 2640 450 {lab=TOPN}
 N 2640 450 2880 450 {lab=TOPN}
 N 2880 450 3120 450 {lab=TOPN}
-N 3120 450 3360 450 {lab=TOPN}
 
 C {devices/iopin.sym} -200 -150 0 1 {name=p1 lab=TOPP}
 C {devices/iopin.sym} -200 450 0 1 {name=p2 lab=TOPN}
@@ -192,7 +183,6 @@ C {devices/ipin.sym} 2340 80 0 0 {name=p13 lab=BP[4]}
 C {devices/ipin.sym} 2580 80 0 0 {name=p14 lab=BP[3]}
 C {devices/ipin.sym} 2820 80 0 0 {name=p15 lab=BP[2]}
 C {devices/ipin.sym} 3060 80 0 0 {name=p16 lab=BP[1]}
-C {devices/ipin.sym} 3300 80 0 0 {name=p17 lab=BP[0]}
 C {devices/ipin.sym} -60 220 0 0 {name=p18 lab=BN[14]}
 C {devices/ipin.sym} 180 220 0 0 {name=p19 lab=BN[13]}
 C {devices/ipin.sym} 420 220 0 0 {name=p20 lab=BN[12]}
@@ -207,7 +197,6 @@ C {devices/ipin.sym} 2340 220 0 0 {name=p28 lab=BN[4]}
 C {devices/ipin.sym} 2580 220 0 0 {name=p29 lab=BN[3]}
 C {devices/ipin.sym} 2820 220 0 0 {name=p30 lab=BN[2]}
 C {devices/ipin.sym} 3060 220 0 0 {name=p31 lab=BN[1]}
-C {devices/ipin.sym} 3300 220 0 0 {name=p32 lab=BN[0]}
 C {devices/iopin.sym} -200 560 0 1 {name=p33 lab=VSS}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CP14[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
@@ -224,7 +213,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CP4[1:0] model=cap_mim_m3_1 W
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 0 0 0 {name=CP3[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 0 0 0 {name=CP2[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 0 0 0 {name=CP1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 0 0 0 {name=CP0 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 2 1 {name=CN14[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 300 2 1 {name=CN13[63:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
@@ -240,4 +228,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 2 1 {name=CN4[1:0] model=cap_mim_m3_1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 300 2 1 {name=CN3[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 300 2 1 {name=CN2[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 300 2 1 {name=CN1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3360 300 2 1 {name=CN0 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}

@@ -8,7 +8,7 @@ T {DAC BOTTOM-PLATE DRIVERS} -200 -310 0 0 0.4 0.4 {}
 T {Pull-ups are pfet_01v8_lvt at L 0.35 with the n-well at VREF, because a pfet_01v8 has almost no overdrive from a 0.9 V source
 when slow and cold. Every inverter is scaled with its capacitor, so all bottom plates share one time constant. The tops couple
 every plate to the others, and a slow small line would hold the large step back.} -200 -250 0 0 0.25 0.25 {}
-T {CWOUT14 to CWOUT0 (3 fF each) are the estimated route from each driver to the DAC array.
+T {CWOUT14 to CWOUT1 (3 fF each) are the estimated route from each driver to the DAC array.
 The array's own bottom plate to substrate comes from its extraction.} 2880 -250 0 0 0.25 0.25 {}
 
 T {line 14, 64 Cu, half a
@@ -42,8 +42,6 @@ sized as line 4} 5610 270 0 0 0.25 0.25 {}
 T {line 1, 1 Cu, monotonic
 pull-up half of line 2,
 nfet at minimum width} 6090 270 0 0 0.25 0.25 {}
-T {line 0, 1 Cu, dummy
-sized as line 1} 6570 270 0 0 0.25 0.25 {}
 
 N -200 -100 20 -100 {lab=VREF}
 N -200 240 20 240 {lab=VSS}
@@ -348,7 +346,6 @@ N 5710 140 5740 140 {lab=IN[2]}
 N 5680 70 5710 70 {lab=IN[2]}
 
 N 6260 -100 6350 -100 {lab=VREF}
-N 6350 -100 6740 -100 {lab=VREF}
 N 6260 -100 6260 -30 {lab=VREF}
 N 6260 0 6350 0 {lab=VREF}
 N 6350 -100 6350 0 {lab=VREF}
@@ -363,33 +360,12 @@ N 6350 140 6350 240 {lab=VSS}
 N 6390 170 6390 240 {lab=VSS}
 N 6260 240 6350 240 {lab=VSS}
 N 6350 240 6390 240 {lab=VSS}
-N 6390 240 6740 240 {lab=VSS}
 N 6220 0 6190 0 {lab=IN[1]}
 N 6190 0 6190 70 {lab=IN[1]}
 N 6190 70 6190 140 {lab=IN[1]}
 N 6190 140 6220 140 {lab=IN[1]}
 N 6160 70 6190 70 {lab=IN[1]}
 
-N 6740 -100 6830 -100 {lab=VREF}
-N 6740 -100 6740 -30 {lab=VREF}
-N 6740 0 6830 0 {lab=VREF}
-N 6830 -100 6830 0 {lab=VREF}
-N 6740 30 6740 70 {lab=OUT[0]}
-N 6740 70 6740 110 {lab=OUT[0]}
-N 6740 70 6870 70 {lab=OUT[0]}
-N 6870 70 6870 110 {lab=OUT[0]}
-N 6870 70 6920 70 {lab=OUT[0]}
-N 6740 170 6740 240 {lab=VSS}
-N 6740 140 6830 140 {lab=VSS}
-N 6830 140 6830 240 {lab=VSS}
-N 6870 170 6870 240 {lab=VSS}
-N 6740 240 6830 240 {lab=VSS}
-N 6830 240 6870 240 {lab=VSS}
-N 6700 0 6670 0 {lab=IN[0]}
-N 6670 0 6670 70 {lab=IN[0]}
-N 6670 70 6670 140 {lab=IN[0]}
-N 6670 140 6700 140 {lab=IN[0]}
-N 6640 70 6670 70 {lab=IN[0]}
 
 C {devices/iopin.sym} -200 -100 0 1 {name=p1 lab=VREF}
 C {devices/iopin.sym} -200 240 0 1 {name=p2 lab=VSS}
@@ -407,7 +383,6 @@ C {devices/ipin.sym} 4720 70 0 0 {name=p13 lab=IN[4]}
 C {devices/ipin.sym} 5200 70 0 0 {name=p14 lab=IN[3]}
 C {devices/ipin.sym} 5680 70 0 0 {name=p15 lab=IN[2]}
 C {devices/ipin.sym} 6160 70 0 0 {name=p16 lab=IN[1]}
-C {devices/ipin.sym} 6640 70 0 0 {name=p17 lab=IN[0]}
 C {devices/opin.sym} 200 70 0 0 {name=p18 lab=OUT[14]}
 C {devices/opin.sym} 680 70 0 0 {name=p19 lab=OUT[13]}
 C {devices/opin.sym} 1160 70 0 0 {name=p20 lab=OUT[12]}
@@ -422,7 +397,6 @@ C {devices/opin.sym} 5000 70 0 0 {name=p28 lab=OUT[4]}
 C {devices/opin.sym} 5480 70 0 0 {name=p29 lab=OUT[3]}
 C {devices/opin.sym} 5960 70 0 0 {name=p30 lab=OUT[2]}
 C {devices/opin.sym} 6440 70 0 0 {name=p31 lab=OUT[1]}
-C {devices/opin.sym} 6920 70 0 0 {name=p32 lab=OUT[0]}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP14 L=0.35 W=80 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN14 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -480,6 +454,3 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 0 0 0 {name=MP1 L=0.35 W=1.25 nf=1 mult=
 C {sky130_fd_pr/nfet_01v8.sym} 6240 140 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 6390 140 0 0 {name=CWOUT1 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6720 0 0 0 {name=MP0 L=0.35 W=1.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 6720 140 0 0 {name=MN0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/capa.sym} 6870 140 0 0 {name=CWOUT0 value=3f m=1}

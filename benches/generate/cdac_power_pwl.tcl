@@ -4,17 +4,15 @@ set tr 0.1
 # line roles
 proc role {line} {
     if {$line >= 3} {return [expr {$line % 2 == 0 ? "a" : "b"}]}
-    if {$line == 0} {return dummy}
     return mono
 }
 proc decision {line} {
     if {$line >= 3} {return [expr {$line % 2 == 0 ? (16 - $line) / 2 : (15 - $line) / 2}]}
     if {$line == 2} {return 7}
-    if {$line == 1} {return 8}
-    return 0
+    return 8
 }
 foreach side {p n} {
-    foreach line {14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} {
+    foreach line {14 13 12 11 10 9 8 7 6 5 4 3 2 1} {
         set r [role $line]
         set idle [expr {$r eq "b" ? "{vdd}" : "0"}]
         set points [list 0 $idle]

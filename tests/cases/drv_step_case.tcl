@@ -39,7 +39,7 @@ for {set k 0} {$k <= 1850} {incr k} {
     # whole-array step at 14 ns: bottom plates 0 to 0.9 V, tops by 0.99 of that
     set up [expr {$t < 14.05e-9 ? 0.0 : 1 - exp(-($t - 14.05e-9) / 0.2e-9)}]
     set row [list $t [expr {0.45 + 0.891 * $up}] $t [expr {0.9 * $up}] $t [ramp $t 14.05e-9 0]]
-    foreach line {14 13 12 11 10 9 8 7 6 5 4 3 2 1 0} {
+    foreach line {14 13 12 11 10 9 8 7 6 5 4 3 2 1} {
         # line k draws (10 k + 10) fF times vdd
         lappend row $t [expr {-[pulse $t 14.0e-9 [expr {(10 * $line + 10) * 1e-15 * $vdd}]]}]
     }
