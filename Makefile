@@ -4,9 +4,9 @@ CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists cosim sim test tcltest drv-step blocks cases clean
+.PHONY: all netlists cosim layout layout-png sim test tcltest drv-step blocks crossings cdac-power-sources cases clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,23 @@ build/sar_ctrl.so: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	  || { echo "d_cosim input order changed: see build/cosim/_obj_dir/inputs.h"; exit 1; }
 	cp build/cosim/.so $@
 
+# LAYOUT
+# Magic writes only the GDS; its log goes next to it.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sar9_cdac.gds
+
+build/layout/sar9_cdac.gds: layout/sar9_cdac.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# The layout picture in doc/, outside CI: the whole array over one corner
+layout-png: build/layout/sar9_cdac.gds
+	$(PYTHON_EXE) scripts/layout_png.py
+	convert build/layout/whole.png build/layout/corner.png -append -colors 128 doc/sar9_cdac.png
+
 build/xschem-home/.xschem:
 	mkdir -p $@
 
@@ -50,21 +67,24 @@ tcltest:
 	tclsh tests/all.tcl
 
 # CHECKS
-test: netlists cosim
+# Both configurations run whole even when the first fails, so one CI run shows every item.
+test: netlists cosim layout
 	tclsh tests/all.tcl
-	signoff run $(CONFIG)
-	@echo "---- signoff/pending"
-	@cat signoff/pending
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/sar9_cdac.toml || status=1; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # BLOCK BENCHES
 # make bench-NAME [CORNER=ss_cold] runs one bench of signoff/sar9.toml at one corner
 CORNER ?= tt
 
-bench-%: netlists cosim
+bench-%: netlists cosim layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # DR-1: the largest bottom-plate step at ss_cold with cap high
-drv-step: netlists
+drv-step: netlists layout
 	signoff sim $(CONFIG) drv_step --corner ss_cold
 
 # Every block bench at every corner, for the block tables in doc/blocks.rst: make -j8 blocks
@@ -75,13 +95,32 @@ BLOCK_RUNS    := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CORNERS),bu
 blocks: $(BLOCK_RUNS)
 	@grep -h '^[a-z_0-9]* [a-z_0-9]*: ' $^
 
-build/blocks/%.log: $(NETLISTS)
+build/blocks/%.log: $(NETLISTS) build/layout/sar9_cdac.gds
 	@mkdir -p build/blocks
 	signoff sim $(CONFIG) $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
 	  --out build/blocks/$* > $@ 2>&1 || { cat $@; exit 1; }
 
+# CROSSINGS
+# Each block's shortest bench once at the crossings of signoff/crossings.toml,
+# and dc8 at the fast, hot, low-supply one: make -j8 crossings
+CROSSING_BENCHES := bootsw_dc drv_step comp_speed
+CROSSING_CORNERS := ss_cold ff_hot_low ss_cold_rclow ff_cold_rchigh
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log)) \
+                    build/crossings/dc8@ff_hot_low.log
+
+crossings: $(CROSSING_RUNS)
+	@grep -h '^[a-z_0-9]* [a-z_0-9]*: \|^row ' $^
+
+build/crossings/%.log: $(NETLISTS) build/sar_ctrl.so build/layout/sar9_cdac.gds
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
+	  --out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
+
 # GENERATED SOURCES
-# The test records are committed; this rewrites them.
+# The cdac_power sources and the test records are committed; these rewrite them.
+cdac-power-sources:
+	tclsh benches/generate/cdac_power_pwl.tcl
+
 cases:
 	tclsh tests/cases/make_cases.tcl
 	tclsh tests/cases/make_bootsw_cases.tcl
