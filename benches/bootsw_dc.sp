@@ -68,6 +68,7 @@ Voffhi offhi_out 0 DC {vcm+swing} AC 1
 set num_threads=1
 save ron_in ron_out vforce#branch srcp srcn voutp voutn vmsample#branch vmsampleb#branch
 + xswp.gate xswp.ctop xswp.cbot xswp.pgate xswp.npull vinp vofflo#branch voffmid#branch voffhi#branch
++ xswn.gate xswn.ctop xswn.cbot xswn.pgate xswn.npull vinn vdd sample sampleb
 tran 2.5n 400n 0 10p
 
 * SWITCH INPUT LOADS
@@ -80,21 +81,68 @@ echo "sample_load_ff = $&sample_load_ff"
 echo "sampleb_load_ff = $&sampleb_load_ff"
 
 * TERMINAL STRESS
-* Largest difference across any device of the p switch over the whole run
-let pairs = vector(8)
-let pairs[0] = vecmax(abs(v(xswp.gate) - v(vinp)))
-let pairs[1] = vecmax(abs(v(xswp.gate) - v(voutp)))
-let pairs[2] = vecmax(abs(v(xswp.gate) - v(xswp.npull)))
-let pairs[3] = vecmax(abs(v(xswp.ctop) - v(xswp.cbot)))
-let pairs[4] = vecmax(abs(v(xswp.ctop) - v(xswp.pgate)))
-let pairs[5] = vecmax(abs(v(xswp.ctop) - v(xswp.gate)))
-let pairs[6] = vecmax(abs(v(xswp.gate) - v(xswp.cbot)))
-let pairs[7] = vecmax(abs(v(xswp.pgate) - v(xswp.cbot)))
-let stress_max_v = vecmax(pairs)
-let stress_over_vdd = stress_max_v/supply
+* Largest voltage between two terminals of any device of either step switch over the whole run:
+* the six pairs of drain, gate, source and bulk of every MOSFET, and both ends of every capacitor
+* and of the well diode. The wire estimates to VSS are not devices of the switch and are left out.
+* The lists follow sar9_bootsw.sch and must change with it.
+set terminals = ( d g s b )
+let stress_max_v = 0
+set stress_at = none
+foreach side p n
+  set vdd = v(vdd)
+  set vss = 0
+  set vin = v(vin{$side})
+  set vout = v(vout{$side})
+  set sample = v(sample)
+  set sampleb = v(sampleb)
+  set gate = v(xsw{$side}.gate)
+  set ctop = v(xsw{$side}.ctop)
+  set cbot = v(xsw{$side}.cbot)
+  set pgate = v(xsw{$side}.pgate)
+  set npull = v(xsw{$side}.npull)
+
+  * name, drain, gate, source, bulk
+  set mosfets = ( m1 $vout $gate $vin $cbot m10 $cbot $gate $vin $cbot m2 $cbot $sampleb $vss $vss
+  + m3 $ctop $gate $vdd $ctop m4 $ctop $pgate $gate $ctop m5 $ctop $gate $pgate $ctop
+  + m6 $pgate $gate $cbot $cbot m7 $pgate $sample $cbot $cbot m9 $gate $vdd $npull $cbot
+  + m8 $npull $sampleb $vss $vss m11 $npull $sampleb $vdd $vdd )
+  * name and both terminals
+  set twos = ( c1 $ctop $cbot c2 $cbot $vss c3 $npull $vss d1 $cbot $vdd )
+
+  let base = 0
+  while base < $#mosfets
+    foreach first 1 2 3
+      foreach second 2 3 4
+        if $second > $first
+          let one = base + 1 + $first
+          let two = base + 1 + $second
+          let across = vecmax(abs($mosfets[$&one] - $mosfets[$&two]))
+          if across > stress_max_v
+            let stress_max_v = across
+            let pick = base + 1
+            set stress_at = "xsw{$side}.$mosfets[$&pick] $terminals[$first]-$terminals[$second]"
+          end
+        end
+      end
+    end
+    let base = base + 5
+  end
+
+  let base = 0
+  while base < $#twos
+    let one = base + 2
+    let two = base + 3
+    let across = vecmax(abs($twos[$&one] - $twos[$&two]))
+    if across > stress_max_v
+      let stress_max_v = across
+      let pick = base + 1
+      set stress_at = "xsw{$side}.$twos[$&pick]"
+    end
+    let base = base + 3
+  end
+end
 echo "stress_max_v = $&stress_max_v"
-echo "stress_over_vdd = $&stress_over_vdd"
-print pairs
+echo "largest terminal stress at $stress_at"
 
 linearize ron_in ron_out vforce#branch srcp srcn voutp voutn
 
