@@ -103,7 +103,7 @@ build/blocks/%.log: $(NETLISTS) build/layout/sar9_cdac.gds
 # CROSSINGS
 # Each block's shortest bench once at the crossings of signoff/crossings.toml,
 # and dc8 at the fast, hot, low-supply one: make -j8 crossings
-CROSSING_BENCHES := bootsw_dc drv_step comp_speed
+CROSSING_BENCHES := bootsw_dc drv_step cdac_ratio comp_speed
 CROSSING_CORNERS := ss_cold ff_hot_low ss_cold_rclow ff_cold_rchigh
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log)) \
                     build/crossings/dc8@ff_hot_low.log
