@@ -67,8 +67,8 @@ Voffhi offhi_out 0 DC {vcm+swing} AC 1
 .control
 set num_threads=1
 save ron_in ron_out vforce#branch srcp srcn voutp voutn vmsample#branch vmsampleb#branch
-+ xswp.gate xswp.ctop xswp.cbot xswp.pgate xswp.npull vinp vofflo#branch voffmid#branch voffhi#branch
-+ xswn.gate xswn.ctop xswn.cbot xswn.pgate xswn.npull vinn vdd sample sampleb
++ xswp.gate xswp.ctop xswp.cbot xswp.pgate xswp.pmid xswp.npull vinp vofflo#branch voffmid#branch voffhi#branch
++ xswn.gate xswn.ctop xswn.cbot xswn.pgate xswn.pmid xswn.npull vinn vdd sample sampleb
 tran 2.5n 400n 0 10p
 
 * SWITCH INPUT LOADS
@@ -99,12 +99,14 @@ foreach side p n
   set ctop = v(xsw{$side}.ctop)
   set cbot = v(xsw{$side}.cbot)
   set pgate = v(xsw{$side}.pgate)
+  set pmid = v(xsw{$side}.pmid)
   set npull = v(xsw{$side}.npull)
 
   * name, drain, gate, source, bulk
   set mosfets = ( m1 $vout $gate $vin $cbot m10 $cbot $gate $vin $cbot m2 $cbot $sampleb $vss $vss
   + m3 $ctop $gate $vdd $ctop m4 $ctop $pgate $gate $ctop m5 $ctop $gate $pgate $ctop
-  + m6 $pgate $gate $cbot $cbot m7 $pgate $sample $cbot $cbot m9 $gate $vdd $npull $cbot
+  + m6 $pgate $gate $cbot $cbot m12 $pgate $ctop $pmid $cbot m7 $pmid $sample $cbot $cbot
+  + m9 $gate $vdd $npull $cbot
   + m8 $npull $sampleb $vss $vss m11 $npull $sampleb $vdd $vdd )
   * name and both terminals
   set twos = ( c1 $ctop $cbot c2 $cbot $vss c3 $npull $vss d1 $cbot $vdd )

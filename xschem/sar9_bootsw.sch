@@ -13,7 +13,7 @@ N 200 -900 200 -820 {lab=CTOP}
 N 100 -820 980 -820 {lab=CTOP}
 N 100 -820 100 -730 {lab=CTOP}
 N 100 -670 100 -520 {lab=CBOT}
-N -320 -520 820 -520 {lab=CBOT}
+N -320 -520 600 -520 {lab=CBOT}
 N 100 -520 100 -430 {lab=CBOT}
 N 100 -370 100 -100 {lab=VSS}
 N 100 -400 200 -400 {lab=VSS}
@@ -32,9 +32,12 @@ N 500 -570 500 -520 {lab=CBOT}
 N 500 -600 600 -600 {lab=CBOT}
 N 600 -600 600 -520 {lab=CBOT}
 N 720 -660 720 -630 {lab=PGATE}
-N 720 -570 720 -520 {lab=CBOT}
+N 720 -570 720 -540 {lab=PMID}
 N 720 -600 820 -600 {lab=CBOT}
-N 820 -600 820 -520 {lab=CBOT}
+N 820 -600 820 -460 {lab=CBOT}
+N 720 -510 820 -510 {lab=CBOT}
+N 720 -480 720 -460 {lab=CBOT}
+N 720 -460 820 -460 {lab=CBOT}
 N 760 -660 760 -740 {lab=PGATE}
 N 760 -740 840 -740 {lab=PGATE}
 N 880 -820 880 -770 {lab=CTOP}
@@ -127,7 +130,7 @@ perim=44
 format="@name @pinlist @model area=@area perim=@perim"}
 T {isolated p-well at CBOT over deep
 n-well at VDD. It holds M1, M10, M6,
-M7 and M9. Estimate 12 x 10 um,
+M7, M12 and M9. Estimate 12 x 10 um,
 area in um2 and perimeter in um} -300 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -740 2 1 {name=M5
 L=0.15
@@ -155,7 +158,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -600 0 0 {name=l4 lab=GATE}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=M12
 L=0.15
 W=1
 nf=1
@@ -167,12 +170,36 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -600 0 0 {name=l5 lab=SAMPLE}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l5 lab=CTOP}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -510 0 0 {name=M7
+L=0.15
+W=1
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -510 0 0 {name=l23 lab=SAMPLE}
+C {devices/lab_pin.sym} 720 -540 0 1 {name=l24 lab=PMID}
+C {devices/lab_pin.sym} 820 -460 0 1 {name=l25 lab=CBOT}
 T {M5 holds M4 off while holding.
 M6 keeps M4 fully on at high VIN.
 M7 starts the turn-on, with its body
 in the well so the SAMPLE overshoot
-meets CBOT rather than VSS} 460 -500 0 0 0.2 0.2 {}
+meets CBOT rather than VSS} 460 -480 0 0 0.2 0.2 {}
+T {M12 cascodes M7, so PGATE at
+CTOP at turn-off never meets a
+grounded SAMPLE across one
+device. Gate at CTOP keeps it
+fully on at every VIN while
+tracking. Gated at VDD it
+starved at high VIN, and the
+VIN-dependent PGATE load cost
+0.4 dB of THD} 850 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 860 -740 2 1 {name=M4
 L=0.15
 W=4
@@ -254,7 +281,11 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l11 lab=SAMPLEB}
 T {GATE pull-down. At 1 um
 the slower fall cost
-16 dB of THD} 1700 -330 0 1 0.2 0.2 {}
+16 dB of THD. At 2.5 um,
+with M12 gated from VDD,
+the faster fall lifted
+CTOP - GATE past 1.95 V
+at ff_cold_rchigh} 1700 -330 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 -380 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 T {about 34 fF. Keeps SAMPLEB's
 rising edge from lifting NPULL
