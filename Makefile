@@ -111,10 +111,14 @@ CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSS
 crossings: $(CROSSING_RUNS)
 	@grep -h '^[a-z_0-9]* [a-z_0-9]*: \|^row ' $^
 
+# A missed row is a result here and is printed with the rest; a run that
+# printed no figures failed.
 build/crossings/%.log: $(NETLISTS) build/sar_ctrl.so build/layout/sar9_cdac.gds
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
-	  --out build/crossings/$* > $@ 2>&1 || { cat $@; exit 1; }
+	  --out build/crossings/$* > $@.run 2>&1; \
+	grep -q '^$(subst @, ,$*): ' $@.run || { cat $@.run; exit 1; }; \
+	mv $@.run $@
 
 # GENERATED SOURCES
 # The cdac_power sources and the test records are committed; these rewrite them.

@@ -151,3 +151,111 @@ A search measure became a figure
 - Seen: signoff picked up a figure named ``decision`` from the comp deck.
 - Cause: ``meas`` lines of the coarse search print ``name = value``.
 - Fix: the search reads the linearised record by index.
+
+Magic saved cells into the project root
+---------------------------------------
+
+- Seen: after the first run of the layout script, ``sar9_cu.mag`` and
+  ``sar9_cdac.mag`` stood in the project's root.
+- Cause: Magic's ``save`` writes to the working folder, which is the root.
+- Fix: the script saves nothing and only writes the GDS into build/layout.
+
+Units placed by their bounding box
+----------------------------------
+
+- Seen: the units sat 0.14 um off the tracks and links drawn for them.
+- Cause: ``getcell`` puts the cell's bounding box, which starts at the
+  plate's edge, at the box corner.
+- Fix: the units are placed by their origin (``child 0 0 parent x y``), and
+  the N array's units are flipped about the same point.
+
+Substrate capacitance on a floating node
+----------------------------------------
+
+- Seen: the first extraction put 21 fF from each top and the plates' own
+  substrate capacitance on a node ``untied_substrate``.
+- Cause: the array had no substrate contact.
+- Fix: a substrate tie in the gap between the arrays, on the VSS strap that
+  joins the two dummy rings.
+
+Wide top-plate straps
+---------------------
+
+- Seen: with a met4 strap as wide as the contact over every column, the
+  extraction gave 30 fF from each top to ground and a top-to-line coupling of
+  1.17 fF a unit on line 14 but 1.12 fF on line 13, which would show as a
+  weight error between the halves of the largest pair.
+- Cause: the strap's edges over the row gaps fringe to the neighbouring
+  plates, and the rows at the ends of a column had one gap fewer.
+- Fix: the contacts are joined by 0.5 um links through the gaps. The top-to-
+  line coupling is now 0.99 to 1.06 fF a unit on every line. The array's own
+  top parasitic is 45.8 fF, far over the 13 fF estimate (see the review
+  table, DR-5).
+
+Bottom-plate tracks under every plate of a row
+----------------------------------------------
+
+- Seen: with the lines interleaved along each row and every track running to
+  a collector on the west, line 13 had 332 fF to the other lines and line 2
+  24 fF against its own 40 fF. drv_step at ss_cold settled in 1.91 ns with a
+  droop of 0.88 mV, on the edge of both budgets.
+- Cause: a met2 track under a foreign plate couples to it by about 0.37 fF,
+  mostly by fringe, and most tracks passed under ten or more foreign plates.
+- Fix: each row keeps its small lines at the ends, and every unit goes to the
+  collector on its own side of the centre column. The collectors are 1.0 um
+  apart, because at 0.6 um the neighbouring lines coupled by 18 fF. Line 13
+  now has 233 fF to the other lines, and drv_step at ss_cold settles in
+  1.84 ns with 0.72 mV of droop.
+
+Switch body at VSS under the boosted gate
+-----------------------------------------
+
+- Seen: counting every pair of terminals, the first switch put 3.18 V
+  between the main switch's boosted gate and its grounded body, and 2.05 to
+  2.10 V across M9 at turn-off.
+- Cause: the bodies of the devices on the boosted nodes were at VSS.
+- Fix: those devices sit in an isolated p-well at CBOT over a deep n-well,
+  so gate and body ride together on C1.
+
+Well dragged below VSS at turn-off
+----------------------------------
+
+- Seen: with the well alone, CBOT went to -0.30 V at turn-off and -0.19 V at
+  turn-on at ff_cold, which put 2.20 V across the well diode and 2.18 V on M2.
+- Cause: the gate's pull-down took C1, and with it CBOT, down through M4.
+- Fix: C2 (12 x 12 um) from CBOT to VSS. A 2 um M2 instead cost 9 dB of THD
+  at tt, because the sampling instant then followed the CBOT fall.
+
+Top of C1 left above the falling gate
+-------------------------------------
+
+- Seen: with C2 in place, CTOP stood 2.16 V above the gate at turn-off, and
+  M9 saw up to 2.01 V with NPULL lifted to 1.98 V by the SAMPLEB edge.
+- Cause: M3 was too small to pull CTOP down with the gate, and NPULL had no
+  capacitance of its own.
+- Fix: M3 at 8 um, M9 at 20 um, C3 on NPULL and M11 at 8 um.
+
+The kit's well diode stalls the transient
+-----------------------------------------
+
+- Seen: every transient with the kit's pw2dn diode stopped with "timestep too
+  small", even a 20 ns run of one diode.
+- Cause: the combined library writes its series resistance as 900e-12 ohm,
+  about 7.5e-12 ohm at the well's area, while its libs.tech/ngspice copy has
+  900.
+- Fix: the schematic carries the combined library's card with the series
+  resistance of the other copy, under its own name, and says so beside D1.
+
+Switch over-voltage at the ff_cold_rchigh crossing
+--------------------------------------------------
+
+- Seen: ``make crossings`` gave 2.073 V from drain to gate on M7 at
+  ff_cold_rchigh, which the four corners had not shown.
+- Cause: at turn-off the gate falls within 0.1 ns and M5 ties PGATE to
+  CTOP, which is still VDD above CBOT, because the larger C1 and C2 of cap
+  high let CBOT fall slowly, while SAMPLE is already low.
+- Fix, in three attempts at that crossing: a cascode M12 gated at VDD met
+  1.95 V but cost up to 0.5 dB of THD, because it starved at high VIN while
+  tracking; a 2.5 um M8 won the THD back but left CTOP 2.03 V above the
+  gate; M12 gated from CTOP, with M8 at 2 um, gives 1.944 V there and at
+  every corner, with THD within 0.4 dB of the switch before the change.
