@@ -60,7 +60,7 @@ clean:
 	rm -rf build
 
 # BENCHES
-sim: netlists cosim
+sim: netlists cosim layout
 	signoff sim $(CONFIG) dc8 --corner tt
 
 tcltest:

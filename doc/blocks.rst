@@ -1,21 +1,28 @@
 Block figures
 =============
 
-These are the first-cut figures of each analog block, from its own bench in
-``signoff/sar9.toml``. Every figure here is from the schematic (transistors
-with junction areas and estimated wire loads) and was made by ``make -j8
-blocks`` on 2026-12-20, which runs each block bench once at each corner with
-no mismatch. Budgets are the plan's, and a figure that misses one is on the
-pending list.
+These are the figures of each analog block from its own bench in
+``signoff/sar9.toml``, run once at each corner with no mismatch by ``make -j8
+blocks`` on 2026-12-20. The switch's figures are from ``signoff sim`` of
+bootsw_dc and bootsw at each corner after its last change (the cascode of the
+crossings section), on the same day. sar9_bootsw, sar9_drv, sar9_comp and sar9_decap are
+schematics with junction areas and estimated wire loads. sar9_cdac is the
+drawn array, extracted (capacitance only). Budgets are the plan's, and a
+figure that misses one is on the pending list.
 
 Sampling switch (sar9_bootsw)
 -----------------------------
 
 The switch is an 18 um nfet_01v8_lvt whose gate is lifted by a 22 x 22 um
-cap_mim_m3_1 (about 1 pF). bootsw_dc measures Ron at seven input levels, a
-full-scale step, charge injection and the off capacitance. bootsw drives a
-pair of switches with a full-scale differential sine at 9.6875 MHz (31/64 of
-20 MS/s) through 100 ohm into CT and takes THD from 64 held samples.
+cap_mim_m3_1 (about 1 pF). The devices whose gate or drain rides on the
+boosted gate sit in an isolated p-well at CBOT over a deep n-well at VDD, so
+gate and body ride together on the bootstrap capacitor and the main switch
+has no body effect. bootsw_dc measures Ron at seven input levels, a
+full-scale step, charge injection, the off capacitance and the largest
+voltage between any two terminals of any device over track and hold with the
+input at both ends of the range. bootsw drives a pair of switches with a
+full-scale differential sine at 9.6875 MHz (31/64 of 20 MS/s) through
+100 ohm into CT and takes THD from 64 held samples.
 
 .. list-table::
    :header-rows: 1
@@ -28,62 +35,88 @@ pair of switches with a full-scale differential sine at 9.6875 MHz (31/64 of
      - ff_cold
    * - Ron, largest (ohm)
      - 60
-     - 53.7
-     - 72.6
-     - 55.4
-     - 43.2
+     - 49.3
+     - 64.7
+     - 50.0
+     - 40.6
    * - Ron spread (+/- %)
      - 10
-     - 2.4
-     - 3.6
-     - 3.1
-     - 1.6
+     - 0.36
+     - 0.46
+     - 0.40
+     - 0.27
    * - Tracking error after 12.5 ns (LSB)
      - 0.1
      - 0.0003
-     - 0.0054
-     - 0.0016
-     - 0.00001
+     - 0.0055
+     - 0.0018
+     - 0.00002
    * - Sampler THD near Nyquist (dBc)
      - -62
-     - -83.2
-     - -79.0
-     - -80.1
-     - -76.6
+     - -87.9
+     - -86.1
+     - -89.6
+     - -88.3
    * - Drain capacitance at VOUT (fF)
      - 12
-     - 10.4
+     - 10.3
      - 11.2
      - 11.0
      - 9.6
+   * - Largest terminal voltage (V)
+     - 1.95 (row bootsw_stress)
+     - 1.923
+     - 1.870
+     - 1.915
+     - 1.944
    * - Charge injection on CT (mV, common mode)
      -
-     - -7.5
-     - -5.6
-     - -5.7
-     - -9.9
+     - -8.3
+     - -6.6
+     - -6.7
+     - -10.3
+   * - Injection spread over the input range (mV)
+     -
+     - 1.47
+     - 1.41
+     - 1.37
+     - 1.48
    * - Power per switch (uW)
      - 50
-     - 8.2
-     - 8.3
-     - 7.1
-     - 8.6
+     - 11.9
+     - 11.6
+     - 10.6
+     - 12.7
 
-Note that some devices see more than vdd for tens of picoseconds at turn-off
-(2.09 V at tt, 2.10 V at ss_cold). The stress is not judged by any check and is
-listed as pending.
+The largest terminal voltage is set by the kit buffer's overshoot on SAMPLE
+and SAMPLEB, which the bench drives as the converter does, so the margin to
+1.95 V is only 6 mV at ff_cold. The injection spread is mostly linear in the
+input, from the well falling from VIN to VSS after the sample through the
+switch's drain junction, so it shows as a gain error.
 
 DAC, drivers and reference decoupling (sar9_cdac, sar9_drv, sar9_decap)
 -----------------------------------------------------------------------
 
-Each unit is its own 3 x 3 um cap_mim_m3_1, so each draws its own mismatch as
-the drawn array will. The drivers are inverters from VREF with
-pfet_01v8_lvt pull-ups at L = 0.35 um, 80 um wide on the 64-unit lines and
-scaled with the capacitor below that. sar9_decap is 20 plates of
-22.24 x 22.24 um. drv_step switches the largest pair as after the first
-decision, with VREF through 10 ohm, and settle time runs from the input
-edge's 50 % point to the last time the differential top is outside 1/4 LSB.
-cdac_power runs two conversions at 20 MS/s.
+The drawn array has 2 x 255 units of 3 x 3 um cap_mim_m3_1, common-centroid
+inside a ring of dummies (``doc/sar9_cdac.png``, written by ``make
+layout-png``). Each line's units are symmetric about the array's centre, and
+line 1 is the centre unit. The scale dummy of the plan is left out, which buys
+back one Cu of span. Top plates join by 0.5 um met4 links through the row gaps
+and a met5 bar, and bottom plates by met2 tracks under their own row's plates
+to met1 collectors on the nearer side, so no bottom-plate track runs under a
+top-plate link outside a plate. The array covers 0.023 mm2.
+
+The drivers are inverters from VREF with pfet_01v8_lvt pull-ups at
+L = 0.35 um, 80 um wide on the 64-unit lines and scaled with the capacitor
+below that. sar9_decap is 23 plates of 22.24 x 22.24 um. drv_step switches the
+largest pair as after the first decision, with VREF through 10 ohm, and
+settle time runs from the input edge's 50 % point to the last time the
+differential top is outside 1/4 LSB. Its tops carry the plan's budget loads
+(12 fF for the switch and 25 fF for the comparator) on the extracted array.
+cdac_power runs two conversions at 20 MS/s. cdac_ratio, in
+``signoff/sar9_cdac.toml``, takes the array's weights and top-plate
+parasitic from AC runs with the real switch open and the comparator in reset,
+the state at each sampling and decision instant.
 
 .. list-table::
    :header-rows: 1
@@ -96,22 +129,22 @@ cdac_power runs two conversions at 20 MS/s.
      - ff_cold
    * - Settle time of the largest step (ns)
      - 2.0
-     - 1.14
-     - 1.45
-     - 1.65
-     - 0.90
+     - 1.23
+     - 1.58
+     - 1.84
+     - 0.96
    * - VREF droop 2 ns after the edge (mV)
      - 0.88 (1/4 LSB)
-     - 0.08
-     - 0.32
-     - 0.39
-     - 0.02
-   * - 256 Cu/CT
-     - 0.988 at cap low
-     - 0.9902
-     - 0.9917
-     - 0.9917
-     - 0.9883
+     - 0.18
+     - 0.57
+     - 0.72
+     - 0.06
+   * - 256 Cu/CT in drv_step, budget loads
+     -
+     - 0.9885
+     - 0.9907
+     - 0.9907
+     - 0.9857
    * - Line 14 input capacitance (fF)
      -
      - 125
@@ -120,14 +153,31 @@ cdac_power runs two conversions at 20 MS/s.
      - 129
    * - DAC and driver power (uW)
      - 200
-     - 124
-     - 131
-     - 128
-     - 123
+     - 150
+     - 156
+     - 150
+     - 150
 
-The decap is 20.05 pF at tt but 17.7 pF at cap low, and 10 ohm x C is
-0.236 ns at cap high. Both miss the plan's figures, while the settling and
-droop above hold at every corner.
+The extraction gives the array's own top-plate parasitic as 45.8 fF a side,
+against the 13 fF wiring estimate, and each top carries 65.9 to 67.1 fF with
+the switch and comparator. The coverage row (256 Cu/CT on cdac_ratio, at
+least 0.988) is met at every corner, 0.98941 at ff_cold in the sign-off run,
+because the comparator loads the tops with 11 fF in reset, not with its
+25 fF budget, and the dummy unit is gone. drv_step's figure, on the budget
+loads, is 0.9857 at cap low and is not the row's.
+
+The extracted lines also couple to each other: 233 fF from line 13 to the
+other lines, and 12 to 49 fF on each of lines 1 to 8. This is driver load,
+which the settle times above include. The extracted weights are about 1.0 fF
+a unit above the kit's model, of which an extraction of a single unit puts
+0.86 fF between its plates beside the device, from met4 over the plate that
+the capm screens in silicon. The weights keep their ratios, because every
+unit carries the same amount.
+
+The decap is 23.06 pF at tt and 20.35 pF at cap low (an AC run of the cell),
+which meets its floor, and 10 ohm x C is 0.26 ns at cap high against the
+plan's 0.2 ns. With a spread of about 12 % each way both cannot hold, and the
+droop above stays inside 1/4 LSB at every corner and crossing.
 
 Comparator (sar9_comp)
 ----------------------
@@ -183,3 +233,80 @@ run.
 
 Offset sigma over 30 fixed-seed mismatch samples comes from the comp bench in
 the sign-off run and is given in the README.
+
+Crossings
+---------
+
+The four corners of the specification leave out some crossings of its
+ranges. ``make -j8 crossings`` on 2026-12-20 ran each block's shortest bench
+once at slow and cold (ss_cold), at fast and hot with low supply (ff_hot_low:
+ff, 1.7 V, 85 C, res and cap low) and with the passives against the
+transistors (ss_cold_rclow: ss, 1.7 V, -10 C, res and cap low; ff_cold_rchigh:
+ff, 1.9 V, -10 C, res and cap high), and dc8 at ff_hot_low. The corners are in
+``signoff/crossings.toml``, which only ``signoff sim`` reads. The array is the
+extraction and the other blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_cold_rclow
+     - ff_cold_rchigh
+   * - bootsw_dc largest terminal voltage (V)
+     - 1.95
+     - 1.915
+     - 1.786
+     - 1.901
+     - 1.944
+   * - bootsw_dc Ron, largest (ohm)
+     - 60
+     - 50.0
+     - 53.9
+     - 50.5
+     - 40.4
+   * - bootsw_dc drain capacitance (fF)
+     - 12
+     - 11.0
+     - 10.0
+     - 11.0
+     - 9.6
+   * - drv_step settle time (ns)
+     - 2.0
+     - 1.84
+     - 1.00
+     - 1.45
+     - 1.22
+   * - drv_step VREF droop (mV)
+     - 0.88
+     - 0.72
+     - 0.08
+     - 0.19
+     - 0.24
+   * - cdac_ratio 256 Cu/CT
+     - 0.988
+     - 0.99325
+     - 0.98928
+     - 0.98915
+     - 0.99344
+   * - comp_speed decision time (ns)
+     - 0.8
+     - 0.659
+     - 0.396
+     - 0.659
+     - 0.302
+
+dc8 at ff_hot_low converts the eight inputs to 5, 67, 132, 188, 324, 380, 445
+and 506, an endpoint error of 0.411 LSB with steps of at least 56 codes, and
+0.220 mW (``signoff sim`` after the switch's last change).
+
+The first run of the crossings gave 2.073 V from drain to gate on the
+switch's M7 at ff_cold_rchigh. The gate had fallen and M5 tied PGATE to CTOP,
+but CTOP was still VDD above CBOT, which the larger C1 and C2 of cap high let
+fall slowly, while SAMPLE was already low. M12 now cascodes M7, gated from
+CTOP, and the switch figures above and in the table are after that change
+(``signoff sim`` of bootsw_dc at each crossing). The largest terminal voltage
+at ff_cold and ff_cold_rchigh, 1.944 V, is then set by the kit buffer's
+overshoot on SAMPLEB.

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second review of
-the plan added three cases later. Each finding below gives the failing case,
-its severity, the fix and the test or run that covers it. Figures name the run
-that made them.
+the plan added three cases later (R2). A review of the first design added four
+more (RV). Each finding below gives the failing case, its severity, the fix and
+the test or run that covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,9 @@ that made them.
        sized at ss_cold with cap high. No parallel nfet, since sar9_drv has no
        VDD port.
      - ``make drv-step``. In the ``make -j8 blocks`` run of 2026-12-20
-       (schematic) drv_step at ss_cold settles the largest step to 1/4 LSB
-       in 1.65 ns, against 2.0 ns. The first cut with 40 um pull-ups took
+       (drivers as schematic, array extracted) drv_step at ss_cold settles
+       the largest step to 1/4 LSB in 1.84 ns, against 2.0 ns, and in 1.45 ns
+       at the ss_cold_rclow crossing. The first cut with 40 um pull-ups took
        2.78 ns.
    * - DR-2
      - A decision captured by a register leaves only the low half cycle for
@@ -62,13 +63,22 @@ that made them.
      - At cap low the top-plate parasitic can push 256 Cu/CT below the 0.988
        that +/-0.97 FS needs with a 3-sigma offset.
      - Degrades margin.
-     - Unit of 3 x 3 um (19.85 fF at tt, 16.61 fF at cap low), Cp budgeted
-       at 50 fF per side, TOPP and TOPN routed apart, no unit dropped yet.
-     - drv_step prints cu_ratio. At ff_cold (cap low) 256 Cu/CT is 0.9883
-       against 0.988, from the schematic's estimated loads (``make -j8
-       blocks``). dc8's end codes at ff_cold are 5 and 506, at least 4 codes
-       clear of 0 and 511. The margin is thin and is to be checked against
-       the extraction of the drawn array.
+     - Unit of 3 x 3 um (19.85 fF at tt, 16.61 fF at cap low), TOPP and TOPN
+       routed apart, and the scale dummy unit left out, which buys back one
+       Cu.
+     - The coverage row on cdac_ratio in ``signoff/sar9_cdac.toml``, on the
+       extracted array with the switch open and the comparator in reset, the
+       state at each sampling and decision instant. The sign-off run of
+       ``make test`` on 2026-12-20 gives 0.98941 at ff_cold (cap low) and
+       ``make -j8 crossings`` 0.98915 at ss_cold_rclow. The array's own
+       top-plate parasitic from the extraction is 45.8 fF, against the 13 fF
+       wiring estimate, and the tops carry 65.9 fF with the switch and
+       comparator. The extracted weights are 1.0 fF a unit above the kit's
+       model, and an extraction of one unit alone gives 0.86 fF between its
+       plates beside the device, which Magic takes from the met4 over the
+       plate although the capm screens it. Were none of the 1.0 fF real, the
+       ratio would be 0.9885 at ff_cold. dc8's end codes at ff_cold are 5
+       and 506, at least 4 codes clear of 0 and 511.
    * - DR-6
      - Model weights taken from the DAC's own capacitors miss the gain error
        of Cp, about 3 LSB at the ends.
@@ -88,12 +98,14 @@ that made them.
      - The run time was over the 30-minute aim.
      - Breaks CI's aim.
      - Benches sized to the plan's table of CPU minutes.
-     - Two clean-clone runs of ``.ci/run`` on 2026-12-20 took 6.4 and 8.3
-       minutes on 8 cores (48 and 59 CPU minutes). A dc8 run took 5.0 and
-       6.7 minutes (plan 6), cm 2.3 and 3.5 (plan 2.5) and a comp sample 9
-       and 10 s (plan 15 s). dc8 and cm are to be shortened before benches
-       are added. The model, agree, logic and flow benches and the faults
-       are not built yet.
+     - The clean-clone run of ``.ci/run`` on 2026-12-20 took 9.8 minutes on
+       8 cores (57 CPU minutes of ngspice, Magic and Netgen). From the run
+       folders: a dc8 run took 5.3 minutes (plan 6), cm 2.5 (plan 2.5), a
+       comp sample 10 s (plan 15 s), bootsw_dc, which is not in the plan,
+       0.8 minutes, and the cm_move fault 6.7 minutes over four corners. The
+       array's configuration (DRC, LVS, extraction, cdac_ratio and its fault)
+       took under half a minute against the plan's 5. The model, agree, logic
+       and flow benches and their faults are not built yet.
    * - R2-1
      - Inputs half an LSB past a transition sit where a lagging step gives
        the same decision, so a 20 LSB lag leaves all eight codes unchanged.
@@ -125,6 +137,55 @@ that made them.
        through 100 ohm into CT. The model, when built, takes the held error
        as a function of input and slope.
      - bootsw at 9.6875 MHz (31/64 of 20 MS/s, the coherent tone nearest
-       9.94 MHz for 64 samples) gives THD of -83.2 dBc at tt and -76.6 to
-       -80.1 dBc at the other corners, with a Ron spread within 3.6 %
-       (``make -j8 blocks``). The model's sampler is on the pending list.
+       9.94 MHz for 64 samples) gives THD of -88.0 dBc at tt and -86.2 to
+       -89.7 dBc at the other corners, with a Ron spread within 0.5 %
+       (``make -j8 blocks`` of 2026-12-20, the switch of RV-2). The model's
+       sampler is on the pending list.
+   * - RV-1
+     - Every leaf was a grid of devices with a net label on every pin and no
+       wire, written by a script, so its topology could not be read or
+       reviewed (sar9_comp rendered as 25 unconnected transistors in rows).
+     - Blocks review of every circuit.
+     - Each leaf is a drawn xschem schematic: devices placed in their
+       topology and wired, differential halves mirrored, supplies at top and
+       bottom, ports as pins and a reason beside each size. The generators
+       and ``make schematics`` are removed.
+     - The sorted device lines of the old and new netlists, compared in the
+       commits that drew the leaves: only the intended changes (the drivers'
+       route estimate, the array's estimates leaving for the extraction, the
+       decap plates, the switch of RV-2). comp_speed at tt gives the same
+       figures before and after.
+   * - RV-2
+     - signoff checks no voltage across devices, and the bootstrapped switch
+       put up to 2.10 V drain to source on M9 at turn-off and the boosted
+       gate against a grounded body on M1, about 3.2 V, which no figure
+       showed.
+     - The 1.8 V models are used outside their valid range, and the devices
+       are overstressed.
+     - M1, M10, M6, M7, M9 and M12 sit in an isolated p-well at CBOT over a
+       deep n-well at VDD, C2 holds CBOT at turn-off, M3, M9, M11 and C3 keep
+       the turn-off within range, and M12, gated from CTOP, cascodes M7. bootsw_dc prints stress_max_v over every
+       pair of terminals of every device, and the project's row
+       bootsw_stress holds it to 1.95 V.
+     - bootsw_stress in the sign-off run of ``make test`` on 2026-12-20,
+       1.870 to 1.944 V over the four corners, and 1.786 to 1.944 V at the crossings (``signoff sim``
+       of bootsw_dc). Ron, THD and drain capacitance are no worse than before
+       at any corner (``doc/blocks.rst``).
+   * - RV-3
+     - The corners were taken as closed without running the crossings that
+       the specification's ranges allow.
+     - A block could fail at a crossing and no run would show it.
+     - ``signoff/crossings.toml`` adds fast and hot at low supply
+       (ff_hot_low) and passives against transistors (ss_cold_rclow,
+       ff_cold_rchigh) to slow and cold (ss_cold). ``make crossings`` runs
+       each block's shortest bench there once, outside CI, and dc8 at
+       ff_hot_low.
+     - The crossings table in ``doc/blocks.rst``, from ``make -j8
+       crossings`` on 2026-12-20.
+   * - RV-4
+     - sar9_decap gave 17.7 pF at cap low, under its 20 pF floor.
+     - VREF recovers more slowly than budgeted at cap low.
+     - 23 plates of 22.24 x 22.24 um.
+     - An AC run of the cell gives 20.35 pF at cap low and 23.06 pF at tt.
+       drv_step's droop at every corner and crossing is in
+       ``doc/blocks.rst``.

@@ -9,8 +9,9 @@ drivers supplied from the reference switch the bottom plates, a dynamic comparat
 preamplifier and StrongARM latch) decides, and a synchronous SystemVerilog controller with a
 set-only latch for each decision drives the DAC directly.
 
-Every analog block is a transistor-level schematic on the sky130A PDK. The controller runs inside
-ngspice through d_cosim with Verilator.
+Every analog block is a transistor-level schematic on the sky130A PDK, and the DAC unit array is
+also drawn in Magic. The converter's benches simulate that array's extraction. The controller runs
+inside ngspice through d_cosim with Verilator.
 
 ## Block diagram
 
@@ -20,7 +21,7 @@ VINP ─100Ω─[sar9_bootsw]─ TOPP ─┐                           ┌──
 VINN ─100Ω─[sar9_bootsw]─ TOPN ─┘      ▲                    │ (d_cosim, benches) │
               ▲ SAMPLE      │          └─ CLKC = CLK and CONV ◄──────────────────┤
               │             │                                └──┬────────────────┘
-              │      [sar9_cdac]  2 x 256 Cu                    │ DP[14:0], DN[14:0]
+              │      [sar9_cdac]  2 x 255 Cu                    │ DP[14:1], DN[14:1]
               │             │ bottom plates                     │
               │      [sar9_drv] x 2 ◄── kit buffers ◄───────────┘
 VREF ─10Ω─[sar9_decap]──────┘ supply of the drivers
@@ -28,24 +29,35 @@ VREF ─10Ω─[sar9_decap]──────┘ supply of the drivers
 
 ## Results
 
-All figures are from the schematics (transistors with junction areas and estimated wire loads),
-with the controller in d_cosim. None comes from an extracted layout or from the model, which do
-not exist yet. The rows and their limits are the specification's. Figures are from the
-`signoff run` of `make test` on 2026-12-20, over the corners tt (1.8 V, 27 C), ss_hot (1.7 V,
-85 C), ss_cold (1.7 V, -10 C) and ff_cold (1.9 V, -10 C).
+The rows and their limits are the specification's. Figures are from the `signoff run` of
+`make test` in a clean clone on 2026-12-20, over the corners tt (1.8 V, 27 C), ss_hot (1.7 V,
+85 C), ss_cold (1.7 V, -10 C) and ff_cold (1.9 V, -10 C). dc8 and cm simulate the DAC array
+extracted from its layout (capacitance only) with every other block as a schematic with junction
+areas and estimated wire loads, and the controller in d_cosim. signoff's own table calls these
+runs "on the schematic", after the other blocks. No figure comes from the model, which does not
+exist yet.
 
-| row | limit | result | corners | status |
-|---|---|---|---|---|
-| function_tt, endpoint error of eight DC inputs | at most 2 LSB | 0.661 LSB | tt | met |
-| linearity, the same at every corner | at most 2 LSB | 0.408 to 0.661 LSB | all four | met |
-| monotonic, least code step of the eight | at least 1 code | 56 to 57 codes | all four | met |
-| cm_move, comparator common-mode spread in a conversion | at most 40 mV | 5.42 to 5.62 mV | all four | met |
-| offset_sigma, 30 fixed-seed mismatch samples | at most 4 mV | 2.56 to 2.74 mV | all four | met |
-| offset_sigma_stretch | at most 2 mV | 2.74 mV | all four | missed (stretch) |
-| power, VDD and VREF at 20 MS/s | at most 1.2 mW | 0.203 mW | tt | met |
-| dnl, inl_stretch, sndr, agreement | | not measured | | the model is not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not measured | | the controller's bench and flow are not built |
-| unresolved_decision (the project's own row) | 0 codes | 0 codes | tt | met, in d_cosim |
+| row | limit | result | corners | source | status |
+|---|---|---|---|---|---|
+| function_tt, endpoint error of eight DC inputs | at most 2 LSB | 0.411 LSB | tt | extracted array | met |
+| linearity, the same at every corner | at most 2 LSB | 0.408 to 0.411 LSB | all four | extracted array | met |
+| monotonic, least code step of the eight | at least 1 code | 56 to 57 codes | all four | extracted array | met |
+| cm_move, comparator common-mode spread in a conversion | at most 40 mV | 5.40 to 5.68 mV | all four | extracted array | met |
+| offset_sigma, 30 fixed-seed mismatch samples | at most 4 mV | 2.58 to 2.79 mV | all four | schematic | met |
+| offset_sigma_stretch | at most 2 mV | 2.79 mV | all four | schematic | missed (stretch) |
+| power, VDD and VREF at 20 MS/s | at most 1.2 mW | 0.236 mW | tt | extracted array | met |
+| dnl, inl_stretch, sndr, agreement | | not measured | | | the model is not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not measured | | | the controller's bench and flow are not built |
+| unresolved_decision (the project's own row) | 0 codes | 0 codes | tt | d_cosim | met |
+| bootsw_stress (the project's own row), largest voltage between two terminals of any switch device | at most 1.95 V | 1.870 to 1.944 V | all four | schematic | met |
+| coverage (signoff/sar9_cdac.toml), 256 Cu/CT | at least 0.988 | 0.98941 to 0.99325 | all four | extracted array | met |
+
+`signoff run` on `signoff/sar9_cdac.toml` ends in SIGNOFF PASS: the array is DRC clean in the
+kit's KLayout deck and Magic's rules, and LVS matches its 510 units and 31 ports. Its layout
+fault, a unit's bottom plate on its neighbour's line, is caught by LVS, and the circuit fault of
+`signoff/sar9.toml`, a split pair's *b* half on its *a* half's driver line, turns cm_move to
+117 mV. `signoff run` on `signoff/sar9.toml` ends in SIGNOFF OPEN, with only the rows of the model
+and the controller failing.
 
 The dc8 codes at tt are below. The inner inputs sit 2.5 to 5.5 LSB from the major transitions,
 on the side where a late DAC step would flip the decision, and the first conversion after reset
@@ -53,11 +65,12 @@ is converted and left out of the line.
 
 | ideal code | 300.5 (after reset) | 7.7 | 69.5 | 133.5 | 189.5 | 323.5 | 379.5 | 443.5 | 504.3 |
 |---|---|---|---|---|---|---|---|---|---|
-| code at tt | 300 | 5 | 68 | 132 | 188 | 324 | 380 | 444 | 506 |
+| code at tt | 300 | 5 | 67 | 132 | 188 | 324 | 380 | 445 | 506 |
 
-The block figures behind these rows are in `doc/blocks.rst`, the review of the plan in
-`doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`. Every open item
-is in `signoff/pending`, which `make test` prints.
+The block figures behind these rows, with the crossings of the specification's ranges, are in
+`doc/blocks.rst`, the review of the plan and of the first design in `doc/design_review.rst`,
+and the failures met on the way in `doc/failures.rst`. `doc/sar9_cdac.png` shows the drawn
+array. Every open item is in `signoff/pending`, which `make test` prints.
 
 ## Interface
 
@@ -73,30 +86,36 @@ is in `signoff/pending`, which `make test` prints.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, xschem, Verilator, Tcl 8.6 with tcllib, the sky130A
-PDK under `PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` ends with its
-verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is on the list in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen and KLayout, Tcl 8.6
+with tcllib, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
+`signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the list in `signoff/pending`. The layout picture is
+drawn by KLayout's Python module (`$PYTHON_EXE`) and ImageMagick, outside CI.
 
 ## Commands
 
-- `make sim` netlists the schematics, builds the controller for d_cosim and runs the dc8 bench at
-  the typical corner, printing the eight codes and the figures.
+- `make sim` netlists the schematics, builds the controller for d_cosim and the array's layout,
+  and runs the dc8 bench at the typical corner, printing the eight codes and the figures.
 - `make test` builds everything from source, runs the tcltest cases of the measurement scripts,
-  runs `signoff run signoff/sar9.toml` whole and prints `signoff/pending`. CI runs it through
-  `.ci/run`.
+  runs `signoff run` whole on `signoff/sar9.toml` and on `signoff/sar9_cdac.toml`, and prints
+  `signoff/pending`. CI runs it through `.ci/run`.
+- `make layout` runs `layout/sar9_cdac.tcl` in Magic and writes `build/layout/sar9_cdac.gds`.
 - `make bench-NAME CORNER=ss_cold` runs one bench of `signoff/sar9.toml` at one corner, and
   `make drv-step` is the drivers' settling run at ss_cold.
+- `make -j8 blocks` runs every block bench at the four corners, and `make -j8 crossings` each
+  block's shortest bench at the crossings of `signoff/crossings.toml`, for `doc/blocks.rst`.
+- `make layout-png` writes `doc/sar9_cdac.png`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| xschem | leaf schematics, and in generate/ the Tcl that writes them |
+| xschem | leaf schematics |
+| layout | the Magic script that draws the DAC unit array |
 | spice | sar9_analog, the converter level that wires the leaves with kit cells |
 | rtl | sar_ctrl and its d_cosim wrapper |
-| benches | ngspice decks, one for each bench of the sign-off configuration |
-| scripts | Tcl measurement scripts run after the decks |
-| tests | tcltest cases of the scripts, with their inputs in tests/cases |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | the design review table and the design failure notes |
+| benches | ngspice decks, one for each bench of the sign-off configurations |
+| scripts | Tcl measurement scripts run after the decks, and the layout picture's script |
+| tests | tcltest cases of the scripts with their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff | the sign-off configurations, the crossings, the locked limits and the pending list |
+| doc | the block figures, the design review table, the design failure notes and the layout picture |
