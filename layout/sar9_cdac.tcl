@@ -38,7 +38,7 @@ set north [expr {($ring_rows - 1) * $pitch_y}]
 set collector_pitch 1.0
 set west_collector -1.0
 set east_collector [expr {$east + 4.6}]
-set mirror_x [expr {2 * ($east_collector + 13 * $collector_pitch + 1.0)}]
+set mirror_x [expr {2 * ($east_collector + ([llength $lines] - 1) * $collector_pitch + 1.0)}]
 
 proc collector {side line} {
     global lines collector_pitch west_collector east_collector
