@@ -4,9 +4,9 @@ CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists cosim layout layout-png sim test tcltest drv-step blocks crossings cdac-power-sources cases clean
+.PHONY: all netlists cosim model layout layout-png sim test tcltest drv-step blocks crossings spectrum logic flow datasheet-plots cdac-power-sources cases clean
 
-all: netlists cosim layout
+all: netlists cosim model layout
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,19 @@ build/sar_ctrl.so: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	  || { echo "d_cosim input order changed: see build/cosim/_obj_dir/inputs.h"; exit 1; }
 	cp build/cosim/.so $@
 
+# MODEL
+# The real-number model in Verilator, built once and run by the model and agree benches.
+# Femtosecond precision keeps the 240 MHz half period exact enough for a coherent sine.
+MODEL_SOURCES := rtl/sar_ctrl.sv model/sar9_front.sv model/sar9_model.sv model/model_run.sv
+
+model: build/model/model_run
+
+build/model/model_run: $(MODEL_SOURCES)
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary --timing --trace -Wno-fatal --timescale 1ns/1fs -O2 --top-module model_run \
+	  --Mdir build/model/obj -o ../model_run $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
+
 # LAYOUT
 # Magic writes only the GDS; its log goes next to it.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -63,12 +76,35 @@ clean:
 sim: netlists cosim layout
 	signoff sim $(CONFIG) dc8 --corner tt
 
+# The whole converter on a near-Nyquist sine at tt, outside CI (about 25 CPU minutes),
+# and the model on the same record at the same corner, nominal as the transistors are
+spectrum: netlists cosim model layout
+	signoff sim $(CONFIG) spectrum --corner tt -j 1 --out build/spectrum
+	signoff sim $(CONFIG) model_spectrum --corner tt -j 1 --out build/spectrum-model
+
+# The controller's testbench and reset test, and its OpenROAD flow
+logic:
+	tclsh scripts/logic_bench.tcl
+
+flow:
+	tclsh flow/run_flow.tcl
+
+# The datasheet's plots in doc/, from a nominal model run at tt and a trace of the dc8 inputs
+PLOT_RUN := build/plots/run/spec/model/tt
+
+datasheet-plots: netlists model layout
+	signoff sim $(CONFIG) model --corner tt -j 1 --samples 0 --out build/plots/run
+	tclsh scripts/model_setup.tcl dc8-levels > build/plots/dc8.levels
+	build/model/model_run +params=$(PLOT_RUN)/ramp.params +levels=build/plots/dc8.levels \
+	  +codes=build/plots/dc8.codes +vcd=build/plots/dc8.vcd > build/plots/dc8.log
+	tclsh scripts/datasheet_plots.tcl $(PLOT_RUN) build/plots/dc8.vcd "make datasheet-plots"
+
 tcltest:
 	tclsh tests/all.tcl
 
 # CHECKS
 # Both configurations run whole even when the first fails, so one CI run shows every item.
-test: netlists cosim layout
+test: netlists cosim model layout
 	tclsh tests/all.tcl
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
@@ -80,7 +116,7 @@ test: netlists cosim layout
 # make bench-NAME [CORNER=ss_cold] runs one bench of signoff/sar9.toml at one corner
 CORNER ?= tt
 
-bench-%: netlists cosim layout
+bench-%: netlists cosim model layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # DR-1: the largest bottom-plate step at ss_cold with cap high
@@ -101,7 +137,7 @@ build/blocks/%.log: $(NETLISTS) build/layout/sar9_cdac.gds
 	  --out build/blocks/$* > $@ 2>&1 || { cat $@; exit 1; }
 
 # CROSSINGS
-# Each block's shortest bench once at the crossings of signoff/crossings.toml,
+# Each block's shortest bench once at the crossings of corners/crossings.toml,
 # and dc8 at the fast, hot, low-supply one: make -j8 crossings
 CROSSING_BENCHES := bootsw_dc drv_step cdac_ratio comp_speed
 CROSSING_CORNERS := ss_cold ff_hot_low ss_cold_rclow ff_cold_rchigh
@@ -115,7 +151,7 @@ crossings: $(CROSSING_RUNS)
 # printed no figures failed.
 build/crossings/%.log: $(NETLISTS) build/sar_ctrl.so build/layout/sar9_cdac.gds
 	@mkdir -p build/crossings
-	signoff sim signoff/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
+	signoff sim corners/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) -j 1 \
 	  --out build/crossings/$* > $@.run 2>&1; \
 	grep -q '^$(subst @, ,$*): ' $@.run || { cat $@.run; exit 1; }; \
 	mv $@.run $@
@@ -129,3 +165,4 @@ cases:
 	tclsh tests/cases/make_cases.tcl
 	tclsh tests/cases/make_bootsw_cases.tcl
 	tclsh tests/cases/make_comp_cases.tcl
+	tclsh tests/cases/make_block_cases.tcl

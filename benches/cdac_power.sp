@@ -63,14 +63,14 @@ Van1 an1 0 PWL(0 0 43.050n 0 43.150n {vdd} 47.917n {vdd} 48.017n 0)
 
 * KIT BUFFERS
 * Zero-volt sources sense the charge that each driver input draws from its buffer.
-Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_8
-Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__buf_8
-Xbp12 ap12 0 0 vdd vdd yp12 sky130_fd_sc_hd__buf_4
-Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__buf_4
-Xbp10 ap10 0 0 vdd vdd yp10 sky130_fd_sc_hd__buf_2
-Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__buf_2
-Xbp8 ap8 0 0 vdd vdd yp8 sky130_fd_sc_hd__buf_1
-Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__buf_1
+Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_16
+Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__buf_16
+Xbp12 ap12 0 0 vdd vdd yp12 sky130_fd_sc_hd__buf_8
+Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__buf_8
+Xbp10 ap10 0 0 vdd vdd yp10 sky130_fd_sc_hd__buf_4
+Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__buf_4
+Xbp8 ap8 0 0 vdd vdd yp8 sky130_fd_sc_hd__buf_2
+Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__buf_2
 Xbp6 ap6 0 0 vdd vdd yp6 sky130_fd_sc_hd__buf_1
 Xbp5 ap5 0 0 vdd vdd yp5 sky130_fd_sc_hd__buf_1
 Xbp4 ap4 0 0 vdd vdd yp4 sky130_fd_sc_hd__buf_1
@@ -91,14 +91,14 @@ Vsp4 yp4 inp4 0
 Vsp3 yp3 inp3 0
 Vsp2 yp2 inp2 0
 Vsp1 yp1 inp1 0
-Xbn14 an14 0 0 vdd vdd yn14 sky130_fd_sc_hd__buf_8
-Xbn13 an13 0 0 vdd vdd yn13 sky130_fd_sc_hd__buf_8
-Xbn12 an12 0 0 vdd vdd yn12 sky130_fd_sc_hd__buf_4
-Xbn11 an11 0 0 vdd vdd yn11 sky130_fd_sc_hd__buf_4
-Xbn10 an10 0 0 vdd vdd yn10 sky130_fd_sc_hd__buf_2
-Xbn9 an9 0 0 vdd vdd yn9 sky130_fd_sc_hd__buf_2
-Xbn8 an8 0 0 vdd vdd yn8 sky130_fd_sc_hd__buf_1
-Xbn7 an7 0 0 vdd vdd yn7 sky130_fd_sc_hd__buf_1
+Xbn14 an14 0 0 vdd vdd yn14 sky130_fd_sc_hd__buf_16
+Xbn13 an13 0 0 vdd vdd yn13 sky130_fd_sc_hd__buf_16
+Xbn12 an12 0 0 vdd vdd yn12 sky130_fd_sc_hd__buf_8
+Xbn11 an11 0 0 vdd vdd yn11 sky130_fd_sc_hd__buf_8
+Xbn10 an10 0 0 vdd vdd yn10 sky130_fd_sc_hd__buf_4
+Xbn9 an9 0 0 vdd vdd yn9 sky130_fd_sc_hd__buf_4
+Xbn8 an8 0 0 vdd vdd yn8 sky130_fd_sc_hd__buf_2
+Xbn7 an7 0 0 vdd vdd yn7 sky130_fd_sc_hd__buf_2
 Xbn6 an6 0 0 vdd vdd yn6 sky130_fd_sc_hd__buf_1
 Xbn5 an5 0 0 vdd vdd yn5 sky130_fd_sc_hd__buf_1
 Xbn4 an4 0 0 vdd vdd yn4 sky130_fd_sc_hd__buf_1

@@ -39,8 +39,8 @@ ctn inn 0 5.4p
 xdut vdd 0 clkc inp inn outp outn sar9_comp
 
 * LOADS
-xloadp outp 0 0 vddd vddd loadp sky130_fd_sc_hd__buf_2
-xloadn outn 0 0 vddd vddd loadn sky130_fd_sc_hd__buf_2
+xloadp outp 0 0 vddd vddd loadp sky130_fd_sc_hd__buf_4
+xloadn outn 0 0 vddd vddd loadn sky130_fd_sc_hd__buf_4
 
 .control
 set num_threads=1

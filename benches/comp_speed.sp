@@ -38,8 +38,8 @@ ctn inn 0 5.4p
 xdut vdd 0 clkc_dut inp inn outp outn sar9_comp
 
 * LOADS
-xloadp outp 0 0 vddd vddd loadp sky130_fd_sc_hd__buf_2
-xloadn outn 0 0 vddd vddd loadn sky130_fd_sc_hd__buf_2
+xloadp outp 0 0 vddd vddd loadp sky130_fd_sc_hd__buf_4
+xloadn outn 0 0 vddd vddd loadn sky130_fd_sc_hd__buf_4
 
 * NOISE FIXTURE
 * Noiseless resistors hold the preamplifier outputs 0.4 V below vdd, in the middle of their

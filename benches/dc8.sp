@@ -48,9 +48,17 @@ print logic_ns
 * VDD and the reference source over the eight conversions, from the first
 * track after the discarded one
 let supplied = -(v(vdd) * i(Vvdd) + v(vref_src) * i(Vvref))
+let supplied_vdd = -v(vdd) * i(Vvdd)
+let supplied_vref = -v(vref_src) * i(Vvref)
 meas tran power_w avg supplied from=61.5n to=461.5n
+meas tran vdd_w avg supplied_vdd from=61.5n to=461.5n
+meas tran vref_w avg supplied_vref from=61.5n to=461.5n
 let power_mw = power_w * 1e3
+let vdd_mw = vdd_w * 1e3
+let vref_mw = vref_w * 1e3
 print power_mw
+print vdd_mw
+print vref_mw
 set wr_singlescale
 set wr_vecnames
 let inp = v(inp_src)

@@ -56,14 +56,14 @@ Vhigh ahigh 0 {vdd}
 
 * KIT BUFFERS
 * Zero-volt sources sense the charge that each P-side driver input draws.
-Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_8
-Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__buf_8
-Xbp12 ap12 0 0 vdd vdd yp12 sky130_fd_sc_hd__buf_4
-Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__buf_4
-Xbp10 ap10 0 0 vdd vdd yp10 sky130_fd_sc_hd__buf_2
-Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__buf_2
-Xbp8 ap8 0 0 vdd vdd yp8 sky130_fd_sc_hd__buf_1
-Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__buf_1
+Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_16
+Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__buf_16
+Xbp12 ap12 0 0 vdd vdd yp12 sky130_fd_sc_hd__buf_8
+Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__buf_8
+Xbp10 ap10 0 0 vdd vdd yp10 sky130_fd_sc_hd__buf_4
+Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__buf_4
+Xbp8 ap8 0 0 vdd vdd yp8 sky130_fd_sc_hd__buf_2
+Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__buf_2
 Xbp6 ap6 0 0 vdd vdd yp6 sky130_fd_sc_hd__buf_1
 Xbp5 ap5 0 0 vdd vdd yp5 sky130_fd_sc_hd__buf_1
 Xbp4 ap4 0 0 vdd vdd yp4 sky130_fd_sc_hd__buf_1
@@ -84,14 +84,14 @@ Vsp4 yp4 inp4 0
 Vsp3 yp3 inp3 0
 Vsp2 yp2 inp2 0
 Vsp1 yp1 inp1 0
-Xbn14 alow 0 0 vdd vdd inn14 sky130_fd_sc_hd__buf_8
-Xbn13 an13 0 0 vdd vdd inn13 sky130_fd_sc_hd__buf_8
-Xbn12 alow 0 0 vdd vdd inn12 sky130_fd_sc_hd__buf_4
-Xbn11 ahigh 0 0 vdd vdd inn11 sky130_fd_sc_hd__buf_4
-Xbn10 alow 0 0 vdd vdd inn10 sky130_fd_sc_hd__buf_2
-Xbn9 ahigh 0 0 vdd vdd inn9 sky130_fd_sc_hd__buf_2
-Xbn8 alow 0 0 vdd vdd inn8 sky130_fd_sc_hd__buf_1
-Xbn7 ahigh 0 0 vdd vdd inn7 sky130_fd_sc_hd__buf_1
+Xbn14 alow 0 0 vdd vdd inn14 sky130_fd_sc_hd__buf_16
+Xbn13 an13 0 0 vdd vdd inn13 sky130_fd_sc_hd__buf_16
+Xbn12 alow 0 0 vdd vdd inn12 sky130_fd_sc_hd__buf_8
+Xbn11 ahigh 0 0 vdd vdd inn11 sky130_fd_sc_hd__buf_8
+Xbn10 alow 0 0 vdd vdd inn10 sky130_fd_sc_hd__buf_4
+Xbn9 ahigh 0 0 vdd vdd inn9 sky130_fd_sc_hd__buf_4
+Xbn8 alow 0 0 vdd vdd inn8 sky130_fd_sc_hd__buf_2
+Xbn7 ahigh 0 0 vdd vdd inn7 sky130_fd_sc_hd__buf_2
 Xbn6 alow 0 0 vdd vdd inn6 sky130_fd_sc_hd__buf_1
 Xbn5 ahigh 0 0 vdd vdd inn5 sky130_fd_sc_hd__buf_1
 Xbn4 alow 0 0 vdd vdd inn4 sky130_fd_sc_hd__buf_1

@@ -107,8 +107,12 @@ to met1 collectors on the nearer side, so no bottom-plate track runs under a
 top-plate link outside a plate. The array covers 0.023 mm2.
 
 The drivers are inverters from VREF with pfet_01v8_lvt pull-ups at
-L = 0.35 um, 80 um wide on the 64-unit lines and scaled with the capacitor
-below that. sar9_decap is 23 plates of 22.24 x 22.24 um. drv_step switches the
+L = 0.35 um, 200 um wide on the 64-unit lines and scaled with the capacitor
+below that. They were 80 um until the controller's path from the OpenROAD
+flow (2.48 ns at its slow corner) left about 1 ns of the cycle for settling
+at ss_cold, and the kit buffers ahead of them went one size up with them
+(buf_16 on lines 14 and 13). The driver figures below are from ``make -j8``
+of the drv_step and cdac_power runs after that change, on 2026-12-21. sar9_decap is 23 plates of 22.24 x 22.24 um. drv_step switches the
 largest pair as after the first decision, with VREF through 10 ohm, and
 settle time runs from the input edge's 50 % point to the last time the
 differential top is outside 1/4 LSB. Its tops carry the plan's budget loads
@@ -129,16 +133,16 @@ the state at each sampling and decision instant.
      - ff_cold
    * - Settle time of the largest step (ns)
      - 2.0
-     - 1.23
-     - 1.58
-     - 1.84
-     - 0.96
+     - 1.08
+     - 1.28
+     - 1.26
+     - 0.92
    * - VREF droop 2 ns after the edge (mV)
      - 0.88 (1/4 LSB)
-     - 0.18
-     - 0.57
-     - 0.72
-     - 0.06
+     - 0.10
+     - 0.24
+     - 0.24
+     - 0.04
    * - 256 Cu/CT in drv_step, budget loads
      -
      - 0.9885
@@ -147,16 +151,16 @@ the state at each sampling and decision instant.
      - 0.9857
    * - Line 14 input capacitance (fF)
      -
-     - 125
-     - 124
-     - 114
-     - 129
+     - 313
+     - 310
+     - 286
+     - 324
    * - DAC and driver power (uW)
      - 200
-     - 150
-     - 156
-     - 150
-     - 150
+     - 219
+     - 218
+     - 210
+     - 221
 
 The extraction gives the array's own top-plate parasitic as 45.8 fF a side,
 against the 13 fF wiring estimate, and each top carries 65.9 to 67.1 fF with
@@ -243,7 +247,7 @@ once at slow and cold (ss_cold), at fast and hot with low supply (ff_hot_low:
 ff, 1.7 V, 85 C, res and cap low) and with the passives against the
 transistors (ss_cold_rclow: ss, 1.7 V, -10 C, res and cap low; ff_cold_rchigh:
 ff, 1.9 V, -10 C, res and cap high), and dc8 at ff_hot_low. The corners are in
-``signoff/crossings.toml``, which only ``signoff sim`` reads. The array is the
+``corners/crossings.toml``, which only ``signoff sim`` reads. The array is the
 extraction and the other blocks are schematics.
 
 .. list-table::

@@ -21,12 +21,12 @@ the test or run that covers it. Figures name the run that made them.
      - Breaks linearity, monotonic and cm_move at ss_cold.
      - Pull-ups are pfet_01v8_lvt at L = 0.35 um with the n-well at VREF,
        sized at ss_cold with cap high. No parallel nfet, since sar9_drv has no
-       VDD port.
-     - ``make drv-step``. In the ``make -j8 blocks`` run of 2026-12-20
-       (drivers as schematic, array extracted) drv_step at ss_cold settles
-       the largest step to 1/4 LSB in 1.84 ns, against 2.0 ns, and in 1.45 ns
-       at the ss_cold_rclow crossing. The first cut with 40 um pull-ups took
-       2.78 ns.
+       VDD port. Since the controller's flow-timed path (DR-2) they are
+       200 um on line 14.
+     - ``make drv-step``. drv_step at ss_cold settles the largest step to
+       1/4 LSB in 1.26 ns (``make -j8`` of drv_step on 2026-12-21, drivers as
+       schematic, array extracted). The first cut with 40 um pull-ups took
+       2.78 ns and the 80 um drivers 1.84 ns.
    * - DR-2
      - A decision captured by a register leaves only the low half cycle for
        the DAC to settle.
@@ -34,21 +34,30 @@ the test or run that covers it. Figures name the run that made them.
      - Set-only latches, one for each polarity of each decision, load the
        comparator's return-to-zero outputs while a registered one-hot pointer
        selects the bit, and drive the DAC at once.
-     - dc8 at every corner, with the inner inputs of R2-1. Cycle budget
-       from the dc8 runs in the sign-off run of ``make test`` on 2026-12-20
-       (schematic): at tt the comparator takes 0.27 ns from CLKC to OUTN on
-       the first kept decision, the logic path 1.29 ns from OUTN to the line
-       14 driver gate (kit buffers, bridges and the 1.07 ns slow-corner latch
-       delay), and drv_step settles in 1.14 ns, so 2.70 of the 4.17 ns cycle.
-       At ss_cold the logic path is 1.33 ns, and with comp_speed's 0.66 ns
-       for 0.5 LSB and drv_step's 1.65 ns about 0.5 ns is left.
+     - dc8 at every corner, with the inner inputs of R2-1, and the flow
+       bench's timing of the latch path. The stock OpenROAD flow puts the
+       path from OUTN to a DAC line at 2.481 ns at ss_n40C_1v60 with the
+       5 % derate (flow attempt 2, 2026-12-20), against the 0.6 ns of the
+       plan's budget and the 1.07 ns estimate the benches had. The benches
+       now carry that path at every corner. dc8 at ss_cold then gave
+       4.598 LSB with the 80 um drivers, and gives 0.408 LSB with the
+       drivers of DR-1 at 2.5 times that width (``signoff sim`` on
+       2026-12-21): the comparator takes 0.40 ns, the logic 2.79 ns from
+       OUTN to the line 14 gate, and the drivers settle in 1.26 ns. The
+       flow's setup slack stays negative (flow_setup, on the pending list).
    * - DR-3
      - Evenly spaced dc8 inputs sit far from the major transitions, so an
-       unsettled step changes no code.
+       unsettled step changes no code, and a model with settled weights
+       shows no DNL from settling.
      - Breaks the check.
-     - Superseded by R2-1, which moves the inner inputs to the side of each
-       transition where a late step flips the decision.
-     - dc8 endpoint_error_lsb at every corner.
+     - R2-1 moves the inner inputs to the side of each transition where a
+       late step flips the decision. The model takes each line's settled
+       share at the next decision, with the VREF droop, from a run of the
+       real drivers, extracted array and decap with the benches' logic
+       delay (the dac_steps block run).
+     - dc8 endpoint_error_lsb at every corner, and the model's dnl row. The
+       planted fault drv_line11_pullup_narrow (line 11's pull-up a tenth as
+       wide) must fail dnl. Closed.
    * - DR-4
      - The first conversion after reset decided on tops that were never
        sampled.
@@ -58,7 +67,10 @@ the test or run that covers it. Figures name the run that made them.
        dc8 leaves the first conversion out of its line.
      - dc8 prints first_code for its first conversion (input at ideal code
        300.5). In the sign-off run of ``make test`` on 2026-12-20 it gives
-       300 at every corner.
+       300 at every corner. The logic bench checks the hold after reset,
+       the three-cycle track and the drivers' sampling state of every
+       conversion, the first after reset included, with reset asserted in
+       each phase of every cycle of a conversion.
    * - DR-5
      - At cap low the top-plate parasitic can push 256 Cu/CT below the 0.988
        that +/-0.97 FS needs with a 3-sigma offset.
@@ -83,9 +95,12 @@ the test or run that covers it. Figures name the run that made them.
      - Model weights taken from the DAC's own capacitors miss the gain error
        of Cp, about 3 LSB at the ends.
      - Breaks agreement.
-     - The model's weights are to be measured as top-plate steps with the
-       real switches and comparator.
-     - Open: the model is not built yet (signoff/pending).
+     - The model's weights are the top-plate steps of every line, measured
+       on sar9_analog (the netlist dc8 runs) with the extracted array, the
+       switches open and the comparator in reset (the dac_steps block run).
+     - The agreement row. ``signoff sim`` of agree at tt on 2026-12-21 gave
+       1 LSB: model codes 6, 68, 132, 189, 323, 380, 444 and 505 against
+       5, 68, 132, 188, 324, 380, 444 and 506 on transistors. Closed.
    * - DR-7
      - CODE and DONE left on the same edge, so a reader at DONE's rise saw
        CODE mid-transition.
@@ -93,7 +108,9 @@ the test or run that covers it. Figures name the run that made them.
      - CODE loads at the falling edge that ends the conversion and DONE
        rises half a cycle later.
      - tcltest cases ``codes-with-done`` and ``dc8-post-code-with-done``:
-       the code reader fails where CODE changes within 1 ns of DONE.
+       the code reader fails where CODE changes within 1 ns of DONE. The
+       logic bench fails a conversion whose CODE is not stable half a cycle
+       before DONE rises and while DONE is high.
    * - DR-8
      - The run time was over the 30-minute aim.
      - Breaks CI's aim.
@@ -126,8 +143,11 @@ the test or run that covers it. Figures name the run that made them.
        threshold the DAC was left at.
      - The project's row unresolved_decision (ctrl_unresolved, controller in
        d_cosim) leaves decision 3 unresolved and needs code 320. The
-       controller without the fix gave 298. The logic bench is to add the
-       case (signoff/pending).
+       controller without the fix gave 298. The logic bench leaves each of
+       decisions 1 to 9 unresolved in 37 conversions and checks the rule's
+       code and the conversion after, and the model takes a decision inside
+       the comparator's unresolved input (from its regeneration time
+       constant) as neither output.
    * - R2-3
      - A sampler transfer taken against voltage alone loses the tracking
        error Ron(v) C dv/dt, which gives -45 dBc of third harmonic at
@@ -140,7 +160,11 @@ the test or run that covers it. Figures name the run that made them.
        9.94 MHz for 64 samples) gives THD of -88.0 dBc at tt and -86.2 to
        -89.7 dBc at the other corners, with a Ron spread within 0.5 %
        (``make -j8 blocks`` of 2026-12-20, the switch of RV-2). The model's
-       sampler is on the pending list.
+       sampler takes the held error as a cubic in the input plus a slope
+       term times a quadratic in the input, fitted to 12 hold instants of
+       an 11.667 MHz full-scale sine through 100 ohm into the real array
+       at each corner and sample (the sampler block run). Its slope term
+       is -0.37 to -0.61 ns, close to a pure delay.
    * - RV-1
      - Every leaf was a grid of devices with a net label on every pin and no
        wire, written by a script, so its topology could not be read or
@@ -175,7 +199,7 @@ the test or run that covers it. Figures name the run that made them.
      - The corners were taken as closed without running the crossings that
        the specification's ranges allow.
      - A block could fail at a crossing and no run would show it.
-     - ``signoff/crossings.toml`` adds fast and hot at low supply
+     - ``corners/crossings.toml`` adds fast and hot at low supply
        (ff_hot_low) and passives against transistors (ss_cold_rclow,
        ff_cold_rchigh) to slow and cold (ss_cold). ``make crossings`` runs
        each block's shortest bench there once, outside CI, and dc8 at

@@ -259,3 +259,86 @@ Switch over-voltage at the ff_cold_rchigh crossing
   tracking; a 2.5 um M8 won the THD back but left CTOP 2.03 V above the
   gate; M12 gated from CTOP, with M8 at 2 um, gives 1.944 V there and at
   every corner, with THD within 0.4 dB of the switch before the change.
+
+Model sine not coherent
+-----------------------
+
+- Seen: the first model run on an ideal front gave 35.0 dB of SNDR for the
+  near-Nyquist sine, and its fit put the tone at 508.92 cycles.
+- Cause: Verilator rounded the 2.083333 ns half period to 2.083 ns at a 1 ps
+  precision, so 1024 conversions fell 8 ns short and the record was not
+  coherent.
+- Fix: the model is built at a 1 fs precision, and model_run sets the sine's
+  frequency from the simulated clock. The ideal front now gives 55.7 dB.
+
+d_cosim library path left unexpanded in the agree bench
+-------------------------------------------------------
+
+- Seen: the agree bench's dc8 run failed on a measure, "clkc_rise out of
+  interval", with CLKC never rising.
+- Cause: ngspice takes ``$ROOT`` from the environment in ``.include`` lines
+  but not inside d_cosim's ``simulation`` string, which signoff fills in for
+  its own decks. d_cosim failed to load and said so only as a note.
+- Fix: the bench writes copies of dc8 and its harness with ``$ROOT`` filled
+  in, and the block runs' log check now fails on a model that did not load.
+
+The controller's real path left no time to settle
+-------------------------------------------------
+
+- Seen: with the benches' logic delay set from the flow (2.481 ns from OUTN
+  to a line at ss_n40C_1v60, against the 1.07 ns estimate), dc8 at ss_cold
+  gave an endpoint error of 4.598 LSB. Codes 189.5 and 443.5 came out 192 and
+  448.
+- Cause: the comparator (0.40 ns), the controller (2.48 ns) and buf_8
+  (0.27 ns) left about 1.0 ns of the 4.17 ns cycle, while the drivers took
+  1.84 ns to settle to 1/4 LSB at ss_cold with cap high. The plan's budget of
+  0.6 ns for the logic path is well below what the stock sky130hd cells give
+  at their slow corner.
+- Fix: every driver is 2.5 times wider (200 um pull-up on line 14) and the kit
+  buffers ahead of them one size up (buf_16 on lines 14 and 13). drv_step at
+  ss_cold settles in 1.26 ns, and dc8 at ss_cold gives 0.408 LSB with the
+  flow's delay.
+
+One d_cosim delay for every output
+----------------------------------
+
+- Seen: with the whole 2.36 ns in d_cosim's delay, dc8 at ss_cold saw DONE
+  rise 8 times instead of 9.
+- Cause: d_cosim delays every output alike, so CONV moved past the next CLK
+  rise, cutting CLKC pulses, and the last DONE moved past the run's end.
+- Fix: the line path's extra 1.411 ns sits in a digital buffer on each DP and
+  DN line, and SAMPLE, CONV, CODE and DONE keep 0.95 ns. The flow has CONV
+  late at its slow corner too, which the open flow_setup row records.
+
+ctrl_unresolved pulses too short for a transparent latch
+--------------------------------------------------------
+
+- Seen: after the bit latches became transparent on the comparator outputs,
+  ctrl_unresolved gave code 256 where 320 is right.
+- Cause: the bench's comparator pulses ended 0.2 ns into the CLK high phase,
+  which a comparator never does, and the open latches followed them back
+  to 0.
+- Fix: each pulse rises 0.35 ns into the high phase and returns 0.3 ns after
+  CLK falls, as the comparator's outputs do.
+
+Comparator outputs on the latch enables
+---------------------------------------
+
+- Seen: the first flow run timed the DAC lines from CLK alone and reported
+  gating hold misses on OUTP and OUTN. When CONV rose, each latch's D rose
+  before its enable closed, a race with 0.08 ns of margin at the fast corner
+  that no check saw.
+- Cause: synthesis built each set-only latch as enable = !conv or (clk and
+  pointer and outp) with D = conv.
+- Fix: the latches are transparent while CLK is high in their decision, with
+  the comparator output (gated by CONV) on D, so OpenSTA times the decision
+  as data and checks its hold at the closing edge.
+
+Yosys's reader and the flow's pin spacing
+-----------------------------------------
+
+- Seen: synthesis stopped on the ``return`` in ``resolved_code``, and with
+  the default 1 um core margin one met2 spacing violation next to a pin
+  stayed after routing.
+- Fix: the flow reads the RTL with the slang front end and keeps a 4 um core
+  margin.

@@ -1,4 +1,4 @@
-// Synchronous SAR controller for sar9 with set-only bit latches that drive the DAC directly.
+// Synchronous SAR controller for sar9 whose bit latches take the comparator outputs and drive the DAC.
 
 module sar_ctrl (
   input  logic        clk,
@@ -50,9 +50,10 @@ module sar_ctrl (
   end
 
   // BIT LATCHES
-  // Set while CLK is high, so a comparator output still falling after the
-  // edge that moves the pointer cannot set the next bit. Cleared outside
-  // the decisions, which puts the drivers in their sampling state.
+  // Open while CLK is high in the bit's own decision, with the comparator
+  // output on D. The comparator returns to zero only after CLKC falls, which
+  // is after CLK falls, so each latch closes on its decision. CONV low clears
+  // them, which puts the drivers in their sampling state.
   logic [9:1] high, low;
 
   for (genvar k = 1; k <= 9; k++) begin : g_bit
@@ -61,8 +62,8 @@ module sar_ctrl (
         high[k] = 1'b0;
         low[k]  = 1'b0;
       end else if (clk && pointer[k]) begin
-        if (outp) high[k] = 1'b1;
-        if (outn) low[k]  = 1'b1;
+        high[k] = outp;
+        low[k]  = outn;
       end
     end
   end

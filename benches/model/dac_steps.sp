@@ -1,0 +1,138 @@
+* CONVERTER
+xana vdd 0 vref vinp vinn clk sample conv
++ dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
++ dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
++ outp outn sar9_analog
+
+* SUPPLIES
+Vvdd vdd 0 {vdd}
+Vbench vdd_bench 0 {vdd}
+Vvref vref_src 0 {vref}
+Rref vref_src vref 10
+
+* INPUTS AT VCM
+Vcm vcm 0 {vcm}
+Rinp vcm vinp 100
+Rinn vcm vinn 100
+
+* TOP FIXTURE
+* The tops float while SAMPLE is low, so 10 Gohm to vcm gives them an operating point for
+* the .ac. Over a conversion it moves a top by less than a microvolt.
+Rfixp xana.topp vcm 10g
+Rfixn xana.topn vcm 10g
+Iacp 0 xana.topp DC 0 AC 0
+Iacn 0 xana.topn DC 0 AC 0
+.csparam ac_frequency=1e6
+
+* OPERATING POINT
+* The switches' pull-down node starts at ground, as in hold. Without it the operating
+* point at ff_cold falls back on gmin stepping, some 500 iterations each time.
+.nodeset v(xana.xswitchp.npull)=0 v(xana.xswitchn.npull)=0
+
+* SCHEDULE
+* Two conversions, A with decisions 1,0,1,0,1,0,1,0 and B with 0,1,0,1,0,1,0,1. Between them
+* the lines return to their sampling state, so each of the 28 lines moves exactly once.
+* A slot and the gap after SAMPLE's fall are a clock cycle each, so both conversions meet
+* CLK in the same phase and the tops have settled from the switch's release.
+.param cycle=4.1667n edge=200p track=12.5n slot={cycle} gap={cycle}
+.param rise_a=1n hold_a={rise_a+track} first_a={hold_a+gap}
+.param back={first_a+8*slot} hold_b={back+track} first_b={hold_b+gap}
+.param tstop={first_b+8*slot+100p}
+.param da1={first_a} da2={first_a+slot} da3={first_a+2*slot} da4={first_a+3*slot}
+.param da5={first_a+4*slot} da6={first_a+5*slot} da7={first_a+6*slot} da8={first_a+7*slot}
+.param db1={first_b} db2={first_b+slot} db3={first_b+2*slot} db4={first_b+3*slot}
+.param db5={first_b+4*slot} db6={first_b+5*slot} db7={first_b+6*slot} db8={first_b+7*slot}
+.csparam slot={slot}
+.csparam edge={edge}
+.csparam first_a={first_a}
+.csparam first_b={first_b}
+.csparam tstop={tstop}
+
+* CLOCK
+* CONV stays low, so CLKC stays low and the comparator stays in reset as at every decision
+* instant. CLK rises 1.7 ns before each line edge, about CLKC's delay, the decision and the
+* latch path at the typical corner.
+.param lead=1.7n
+Vclk clk_src 0 PULSE(0 {vdd} {first_a-lead-3*cycle} 100p 100p 1.9833n {cycle})
+xclkbuf clk_src 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
+Vconv conv 0 0
+
+* SAMPLE
+Vsample sample 0 PWL(0 0 {rise_a} 0 {rise_a+edge} {vdd} {hold_a} {vdd} {hold_a+edge} 0
++ {back} 0 {back+edge} {vdd} {hold_b} {vdd} {hold_b+edge} 0)
+
+* DRIVER LINES
+* Sampling state: a halves (even lines from 4) and lines 2 and 1 low, b halves high.
+* Pattern A
+Vdp14 dp14 0 PWL(0 0 {da1} 0 {da1+edge} {vdd} {back} {vdd} {back+edge} 0)
+Vdn13 dn13 0 PWL(0 {vdd} {da1} {vdd} {da1+edge} 0 {back} 0 {back+edge} {vdd})
+Vdn12 dn12 0 PWL(0 0 {da2} 0 {da2+edge} {vdd} {back} {vdd} {back+edge} 0)
+Vdp11 dp11 0 PWL(0 {vdd} {da2} {vdd} {da2+edge} 0 {back} 0 {back+edge} {vdd})
+Vdp10 dp10 0 PWL(0 0 {da3} 0 {da3+edge} {vdd} {back} {vdd} {back+edge} 0)
+Vdn9 dn9 0 PWL(0 {vdd} {da3} {vdd} {da3+edge} 0 {back} 0 {back+edge} {vdd})
+Vdn8 dn8 0 PWL(0 0 {da4} 0 {da4+edge} {vdd} {back} {vdd} {back+edge} 0)
+Vdp7 dp7 0 PWL(0 {vdd} {da4} {vdd} {da4+edge} 0 {back} 0 {back+edge} {vdd})
+Vdp6 dp6 0 PWL(0 0 {da5} 0 {da5+edge} {vdd} {back} {vdd} {back+edge} 0)
+Vdn5 dn5 0 PWL(0 {vdd} {da5} {vdd} {da5+edge} 0 {back} 0 {back+edge} {vdd})
+Vdn4 dn4 0 PWL(0 0 {da6} 0 {da6+edge} {vdd} {back} {vdd} {back+edge} 0)
+Vdp3 dp3 0 PWL(0 {vdd} {da6} {vdd} {da6+edge} 0 {back} 0 {back+edge} {vdd})
+Vdp2 dp2 0 PWL(0 0 {da7} 0 {da7+edge} {vdd} {back} {vdd} {back+edge} 0)
+Vdn1 dn1 0 PWL(0 0 {da8} 0 {da8+edge} {vdd} {back} {vdd} {back+edge} 0)
+* Pattern B
+Vdn14 dn14 0 PWL(0 0 {db1} 0 {db1+edge} {vdd})
+Vdp13 dp13 0 PWL(0 {vdd} {db1} {vdd} {db1+edge} 0)
+Vdp12 dp12 0 PWL(0 0 {db2} 0 {db2+edge} {vdd})
+Vdn11 dn11 0 PWL(0 {vdd} {db2} {vdd} {db2+edge} 0)
+Vdn10 dn10 0 PWL(0 0 {db3} 0 {db3+edge} {vdd})
+Vdp9 dp9 0 PWL(0 {vdd} {db3} {vdd} {db3+edge} 0)
+Vdp8 dp8 0 PWL(0 0 {db4} 0 {db4+edge} {vdd})
+Vdn7 dn7 0 PWL(0 {vdd} {db4} {vdd} {db4+edge} 0)
+Vdn6 dn6 0 PWL(0 0 {db5} 0 {db5+edge} {vdd})
+Vdp5 dp5 0 PWL(0 {vdd} {db5} {vdd} {db5+edge} 0)
+Vdp4 dp4 0 PWL(0 0 {db6} 0 {db6+edge} {vdd})
+Vdn3 dn3 0 PWL(0 {vdd} {db6} {vdd} {db6+edge} 0)
+Vdn2 dn2 0 PWL(0 0 {db7} 0 {db7+edge} {vdd})
+Vdp1 dp1 0 PWL(0 0 {db8} 0 {db8+edge} {vdd})
+
+.control
+set num_threads=1
+* Device bypass, KLU and the looser tolerances halve the time of this deck and move no
+* step by more than 0.01 LSB against a run at a 20 ps step.
+option bypass=1 klu trtol=12 reltol=2e-3
+
+* LOADED TOP CAPACITANCE
+* 1 A into one top while the other is held at vcm, as the array's weight bench holds it
+print ac_frequency
+alter Rfixn = 1
+alter @Iacp[acmag] = 1
+ac lin 1 $&ac_frequency $&ac_frequency
+let top_p_real = real(v(xana.topp))
+let top_p_imag = imag(v(xana.topp))
+print top_p_real
+print top_p_imag
+alter Rfixn = 10g
+alter Rfixp = 1
+alter @Iacp[acmag] = 0
+alter @Iacn[acmag] = 1
+ac lin 1 $&ac_frequency $&ac_frequency
+let top_n_real = real(v(xana.topn))
+let top_n_imag = imag(v(xana.topn))
+print top_n_real
+print top_n_imag
+alter Rfixp = 10g
+alter @Iacn[acmag] = 0
+
+* STEPS
+print slot
+print edge
+print first_a
+print first_b
+save v(xana.topp) v(xana.topn) v(vref)
+tran 50p $&tstop 0 1n
+set wr_singlescale
+set wr_vecnames
+let topp = v(xana.topp)
+let topn = v(xana.topn)
+let vref_node = v(vref)
+wrdata dac_steps.txt topp topn vref_node
+.endc

@@ -1,0 +1,18 @@
+* spectrum: the whole converter on a near-Nyquist sine, 64 kept conversions
+.include $ROOT/spice/sar9_analog.spice
+.include $ROOT/benches/sar9_harness.spice
+
+* INPUT
+* 31 cycles in 64 conversions of 12 clock periods, -0.5 dBFS. The first
+* conversion follows reset and is dropped by the post.
+.param fsample={1/(12*4.1667n)}
+.param fin={31/64*fsample}
+.param amplitude={0.9*pow(10,-0.5/20)}
+VINP inp_src 0 SIN({vcm} {amplitude/2} {fin})
+VINN inn_src 0 SIN({vcm} {-amplitude/2} {fin})
+
+.control
+save v(inp_src) v(inn_src)
+tran 20p 3270n 0 20p
+eprint sample done code8 code7 code6 code5 code4 code3 code2 code1 code0 > spectrum_events.txt
+.endc

@@ -1,0 +1,276 @@
+// Real-number model of sar9's sampler, split DAC and comparator, with parameters from block runs.
+
+module sar9_front (
+  input  logic        clk,
+  input  logic        sample,
+  input  logic        conv,
+  input  logic [14:0] dp,
+  input  logic [14:0] dn,
+  input  real         level,       // differential input, V
+  input  real         amplitude,   // differential sine, V peak
+  input  real         frequency,   // Hz
+  input  real         phase,       // rad
+  output logic        outp,
+  output logic        outn
+);
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real PI        = 3.14159265358979;
+  localparam real HALF_LSB  = 0.9 / 512.0;     // V, the input of the block run's decision time
+  localparam real HIGH_TIME = 2.083333;        // ns of CLK high, while the bit latch is open
+  localparam int  GRID      = 7;
+
+  // PARAMETERS
+  // Ideal values until load() reads a block-run file: binary steps, settled
+  // lines, a clean sampler and a quiet comparator with no offset.
+  real step_p [1:14];              // top-plate step of each line, from its sampling state, V
+  real step_n [1:14];
+  real decide_grid [0:GRID-1];     // decision times of the settled tables, ns
+  real settled_p [1:14][0:GRID-1]; // share of the step present at the next decision
+  real settled_n [1:14][0:GRID-1];
+  real sampler [0:6];              // held error on {1, v, v^2, v^3, s, v s, v^2 s}, v in V, s in V/ns
+  real ct_p, ct_n;                 // loaded top capacitance, F
+  real temperature;                // C
+  real offset;                     // comparator input offset, V
+  real noise;                      // comparator input noise, V rms
+  real t_decide;                   // ns, for a half-LSB input
+  real tau;                        // ns, latch regeneration
+  real v_unresolved;               // |input| that does not resolve before CLKC falls, V
+  bit  noise_on;
+  longint unsigned seed;
+
+  // Line k's cap in units, and whether its plate starts at VREF
+  function automatic int units(input int line);
+    if (line <= 2)
+      return line;
+    return 2 ** ((line - 1) / 2);
+  endfunction
+
+  function automatic bit starts_high(input int line);
+    return line <= 2 || line % 2 == 0;
+  endfunction
+
+  task automatic set_ideal(input real vref);
+    for (int line = 1; line <= 14; line++) begin
+      step_p[line]    = (starts_high(line) ? -1.0 : 1.0) * vref * units(line) / 256.0;
+      step_n[line]    = step_p[line];
+      for (int index = 0; index < GRID; index++) begin
+        settled_p[line][index] = 1.0;
+        settled_n[line][index] = 1.0;
+      end
+    end
+    for (int index = 0; index < GRID; index++)
+      decide_grid[index] = 0.1 + 0.15 * index;
+    foreach (sampler[k])
+      sampler[k] = 0.0;
+    ct_p         = 5.2e-12;
+    ct_n         = 5.2e-12;
+    temperature  = 27.0;
+    offset       = 0.0;
+    noise        = 0.0;
+    t_decide     = 0.4;
+    tau          = 0.05;
+    v_unresolved = 0.0;
+  endtask
+
+  initial begin
+    set_ideal(0.9);
+    noise_on = 1'b0;
+    seed     = 64'd1;
+  end
+
+  // One "name value" pair a line, or "settled_p LINE POINT value" for the
+  // tables. Every line must parse and every name must be known, and each
+  // step must appear, so a short file fails loudly.
+  task automatic load(input string path);
+    int    file, count, line, index, point;
+    string text, name;
+    real   value;
+    bit    seen [1:14];
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "sar9_front: no parameter file %s", path);
+    line = 0;
+    while ($fgets(text, file) > 0) begin
+      line++;
+      if (text == "\n" || text == "")
+        continue;
+      void'($sscanf(text, "%s", name));
+      if (name == "settled_p" || name == "settled_n") begin
+        count = $sscanf(text, "%s %d %d %f", name, index, point, value);
+        if (count != 4 || index < 1 || index > 14 || point < 0 || point >= GRID)
+          $fatal(1, "sar9_front: %s line %0d does not parse: %s", path, line, text);
+        if (name == "settled_p")
+          settled_p[index][point] = value;
+        else
+          settled_n[index][point] = value;
+        continue;
+      end
+      count = $sscanf(text, "%s %f", name, value);
+      if (count != 2)
+        $fatal(1, "sar9_front: %s line %0d does not parse: %s", path, line, text);
+      if ($sscanf(name, "step_p_%d", index) == 1 && index >= 1 && index <= 14) begin
+        step_p[index] = value;
+        seen[index]   = 1'b1;
+      end else if ($sscanf(name, "step_n_%d", index) == 1 && index >= 1 && index <= 14)
+        step_n[index] = value;
+      else if ($sscanf(name, "decide_grid_%d", point) == 1 && point >= 0 && point < GRID)
+        decide_grid[point] = value * 1e9;
+      else if ($sscanf(name, "sampler_%d", index) == 1 && index >= 0 && index <= 6)
+        sampler[index] = value;
+      else begin
+        case (name)
+          "ct_p_f":          ct_p = value;
+          "ct_n_f":          ct_n = value;
+          "temperature_c":   temperature = value;
+          "offset_v":        offset = value;
+          "noise_v":         noise = value;
+          "t_decide_s":      t_decide = value * 1e9;
+          "tau_s":           tau = value * 1e9;
+          "v_unresolved_v":  v_unresolved = value;
+          "noise_on":        noise_on = value != 0.0;
+          "seed":            seed = longint'(value);
+          default: $fatal(1, "sar9_front: %s line %0d has unknown name %s", path, line, name);
+        endcase
+      end
+    end
+    $fclose(file);
+    foreach (seen[k])
+      if (!seen[k])
+        $fatal(1, "sar9_front: %s has no step_p_%0d", path, k);
+  endtask
+
+  // RANDOM DRAWS
+  // xorshift64* and Box-Muller, so a seed gives the same draws in any simulator
+  function automatic real uniform();
+    longint unsigned word;
+    seed ^= seed >> 12;
+    seed ^= seed << 25;
+    seed ^= seed >> 27;
+    word = (seed * 64'h2545F4914F6CDD1D) >> 11;
+    return (real'(word) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gauss();
+    return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * PI * uniform());
+  endfunction
+
+  // SAMPLER
+  // The switch opens on SAMPLE's fall. Its held error depends on the input
+  // and its slope, since Ron(v) C dv/dt is lost by a static transfer.
+  real held;
+
+  function automatic real sampler_error(input real v, input real s);
+    return sampler[0] + sampler[1] * v + sampler[2] * v * v + sampler[3] * v * v * v
+         + sampler[4] * s + sampler[5] * v * s + sampler[6] * v * v * s;
+  endfunction
+
+  always @(negedge sample) begin
+    real t, angle, v, s, ktc;
+    t     = $realtime * 1e-9;
+    angle = 2.0 * PI * frequency * t + phase;
+    v     = level + amplitude * $sin(angle);
+    s     = amplitude * 2.0 * PI * frequency * $cos(angle) * 1e-9;
+    held  = v + sampler_error(v, s);
+    if (noise_on) begin
+      ktc  = $sqrt(BOLTZMANN * (temperature + 273.15) * (1.0 / ct_p + 1.0 / ct_n));
+      held = held + ktc * gauss();
+    end
+  end
+
+  // DAC
+  // A line counts once it leaves its sampling state. One that moved since the
+  // last decision counts with its settled share, which also holds the VREF
+  // droop, read at the time that decision took.
+  logic [14:1] fresh_p, fresh_n;
+  logic [14:0] last_dp, last_dn;
+  real         last_decide;
+
+  function automatic real share(input real shares [0:GRID-1], input real decide);
+    if (decide <= decide_grid[0])
+      return shares[0];
+    for (int index = 1; index < GRID; index++)
+      if (decide <= decide_grid[index])
+        return shares[index - 1] + (shares[index] - shares[index - 1])
+             * (decide - decide_grid[index - 1]) / (decide_grid[index] - decide_grid[index - 1]);
+    return shares[GRID - 1];
+  endfunction
+
+  function automatic logic sampling_level(input int line);
+    return !starts_high(line);
+  endfunction
+
+  function automatic real top_difference();
+    real value;
+    value = held;
+    for (int line = 1; line <= 14; line++) begin
+      if (dp[line] != sampling_level(line))
+        value += step_p[line] * (fresh_p[line] ? share(settled_p[line], last_decide) : 1.0);
+      if (dn[line] != sampling_level(line))
+        value -= step_n[line] * (fresh_n[line] ? share(settled_n[line], last_decide) : 1.0);
+    end
+    return value;
+  endfunction
+
+  initial begin
+    fresh_p     = '0;
+    fresh_n     = '0;
+    last_dp     = '0;
+    last_dn     = '0;
+    last_decide = 0.0;
+  end
+
+  always @(dp or dn) begin
+    fresh_p = fresh_p | (dp[14:1] ^ last_dp[14:1]);
+    fresh_n = fresh_n | (dn[14:1] ^ last_dn[14:1]);
+    last_dp = dp;
+    last_dn = dn;
+  end
+
+  // COMPARATOR
+  // Decides at CLKC's rise, later for a smaller input as the latch
+  // regenerates, and returns to zero when CLKC falls. An input inside
+  // v_unresolved, or one that would take past the high phase, raises neither
+  // output, as a latch still balanced when the bit latch closes would.
+  logic clkc;
+  real  input_difference;
+
+  assign clkc = clk && conv;
+
+  initial begin
+    outp = 1'b0;
+    outn = 1'b0;
+  end
+
+  always @(posedge clkc) begin
+    real decided, magnitude, delay;
+    input_difference = top_difference();
+    fresh_p = '0;
+    fresh_n = '0;
+    decided = input_difference - offset;
+    if (noise_on)
+      decided += noise * gauss();
+    magnitude = decided < 0.0 ? -decided : decided;
+    if (magnitude <= v_unresolved || magnitude < 1e-30)
+      delay = HIGH_TIME;
+    else
+      delay = t_decide + tau * $ln(HALF_LSB / magnitude);
+    if (delay < decide_grid[0])
+      delay = decide_grid[0];
+    last_decide = delay;
+    if (delay < HIGH_TIME) begin
+      #(delay);
+      if (clkc && decided > 0.0)
+        outp = 1'b1;
+      else if (clkc && decided < 0.0)
+        outn = 1'b1;
+    end
+  end
+
+  always @(negedge clkc) begin
+    outp = 1'b0;
+    outn = 1'b0;
+  end
+
+endmodule

@@ -1,0 +1,44 @@
+// sar9 as a real-number model: the controller's RTL around the analog front's model.
+
+module sar9_model (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  real        level,
+  input  real        amplitude,
+  input  real        frequency,
+  input  real        phase,
+  output logic [8:0] code,
+  output logic       done
+);
+
+  logic        sample, conv, outp, outn;
+  logic [14:0] dp, dn;
+
+  sar_ctrl u_ctrl (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .outp   (outp),
+    .outn   (outn),
+    .sample (sample),
+    .conv   (conv),
+    .dp     (dp),
+    .dn     (dn),
+    .code   (code),
+    .done   (done)
+  );
+
+  sar9_front u_front (
+    .clk       (clk),
+    .sample    (sample),
+    .conv      (conv),
+    .dp        (dp),
+    .dn        (dn),
+    .level     (level),
+    .amplitude (amplitude),
+    .frequency (frequency),
+    .phase     (phase),
+    .outp      (outp),
+    .outn      (outn)
+  );
+
+endmodule

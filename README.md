@@ -7,11 +7,14 @@ decision one half falls on the higher side while its twin rises on the lower sid
 move by equal and opposite steps and the comparator's input common mode stays fixed. Inverter
 drivers supplied from the reference switch the bottom plates, a dynamic comparator (integrating
 preamplifier and StrongARM latch) decides, and a synchronous SystemVerilog controller with a
-set-only latch for each decision drives the DAC directly.
+latch for each decision, open while its decision is taken, drives the DAC directly.
 
 Every analog block is a transistor-level schematic on the sky130A PDK, and the DAC unit array is
 also drawn in Magic. The converter's benches simulate that array's extraction. The controller runs
-inside ngspice through d_cosim with Verilator.
+inside ngspice through d_cosim with Verilator, goes through the stock OpenROAD flow on sky130hd,
+and has a self-checking testbench and a reset test. A real-number SystemVerilog model around the
+controller's RTL, fed by block runs at each corner and mismatch sample, gives DNL, INL and SNDR.
+`doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
@@ -86,11 +89,13 @@ array. Every open item is in `signoff/pending`, which `make test` prints.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, xschem, Verilator, Magic, Netgen and KLayout, Tcl 8.6
-with tcllib, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
+The project needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Magic, Netgen and
+KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (the stock sky130hd platform), Tcl
+8.6 with tcllib, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off tool.
 `signoff run` ends with its verdict, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is on the list in `signoff/pending`. The layout picture is
-drawn by KLayout's Python module (`$PYTHON_EXE`) and ImageMagick, outside CI.
+drawn by KLayout's Python module (`$PYTHON_EXE`) and ImageMagick, and the datasheet's plots by
+gnuplot (Debian's gnuplot-nox) and ImageMagick, both outside CI.
 
 ## Commands
 
@@ -103,8 +108,14 @@ drawn by KLayout's Python module (`$PYTHON_EXE`) and ImageMagick, outside CI.
 - `make bench-NAME CORNER=ss_cold` runs one bench of `signoff/sar9.toml` at one corner, and
   `make drv-step` is the drivers' settling run at ss_cold.
 - `make -j8 blocks` runs every block bench at the four corners, and `make -j8 crossings` each
-  block's shortest bench at the crossings of `signoff/crossings.toml`, for `doc/blocks.rst`.
-- `make layout-png` writes `doc/sar9_cdac.png`.
+  block's shortest bench at the crossings of `corners/crossings.toml`, for `doc/blocks.rst`.
+- `make layout-png` writes `doc/sar9_cdac.png`, and `make datasheet-plots` the datasheet's plots
+  from a nominal model run at tt.
+- `make model` builds the real-number model in Verilator (`build/model/model_run`), which the
+  model and agree benches run. `make logic` runs the controller's testbench and reset test, and
+  `make flow` its OpenROAD flow, as their benches do.
+- `make spectrum` runs the whole converter on transistors with a 64-conversion near-Nyquist sine
+  at tt (about 25 CPU minutes, outside CI), and the model on the same record.
 
 ## Repository
 
@@ -114,8 +125,11 @@ drawn by KLayout's Python module (`$PYTHON_EXE`) and ImageMagick, outside CI.
 | layout | the Magic script that draws the DAC unit array |
 | spice | sar9_analog, the converter level that wires the leaves with kit cells |
 | rtl | sar_ctrl and its d_cosim wrapper |
-| benches | ngspice decks, one for each bench of the sign-off configurations |
-| scripts | Tcl measurement scripts run after the decks, and the layout picture's script |
+| model | the real-number model of the analog front, its converter and run tops, and the controller's testbench and reset test |
+| flow | the controller's OpenROAD configuration, constraints and run script |
+| benches | ngspice decks, one for each bench of the sign-off configurations, and the model's block runs in benches/model |
+| scripts | Tcl measurement scripts run after the decks, the model, agree and logic commands, and the scripts that draw the layout picture and the datasheet's plots |
 | tests | tcltest cases of the scripts with their inputs in tests/cases, and the planted faults in tests/faults |
-| signoff | the sign-off configurations, the crossings, the locked limits and the pending list |
-| doc | the block figures, the design review table, the design failure notes and the layout picture |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| corners | the crossings of the specification's ranges, a configuration that only `signoff sim` reads, outside CI |
+| doc | the datasheet, the block figures, the design review table, the design failure notes and the pictures |
