@@ -84,17 +84,216 @@ then samples for three full cycles.
 Specification
 -------------
 
-SPEC_TABLE
+Figures are from the sign-off run of ``make test`` in a clean clone on
+2026-12-21 unless a row names another run. Minimum and maximum are over the
+corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -10 C) and
+ff_cold (1.9 V, -10 C), and typical is tt. "Extracted array" means the whole
+converter on transistors with the drawn DAC array extracted and every other
+block as a schematic, "model" the real-number model fed by block runs at the
+same corner and mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Resolution
+     -
+     - 9 bits
+     -
+     -
+     -
+   * - Conversion rate
+     -
+     - 20 MS/s
+     -
+     -
+     - 240 MHz CLK, 12 cycles
+   * - Full scale, differential
+     -
+     - 1.8 Vpp
+     -
+     -
+     - VREF = 0.9 V
+   * - Endpoint error of eight DC inputs (LSB)
+     - 0.408
+     - 0.661
+     - 0.661
+     - at most 2
+     - extracted array, dc8
+   * - Least code step of the eight inputs (codes)
+     - 56
+     - 56
+     - 57
+     - at least 1
+     - extracted array, dc8
+   * - Codes at -0.97 and +0.97 FS (ideal 7.7 and 504.3)
+     - 5 and 505
+     - 5 and 506
+     - 6 and 506
+     -
+     - extracted array, dc8
+   * - DNL, worst of 20 mismatch seeds (LSB)
+     - 0.083
+     - 0.130
+     - 0.531
+     - at most 0.6 (tt)
+     - model. The row is judged at tt. The maximum is at ss_hot and the
+       ss_cold worst is 0.468, from ``signoff sim`` of model with 20 samples
+       on 2026-12-21.
+   * - INL, worst of 20 seeds (LSB)
+     - 0.078
+     - 0.119
+     - 0.516
+     - at most 0.5 (stretch, tt)
+     - model, as for DNL
+   * - SNDR, 9.94 MHz at -0.5 dBFS (dB)
+     - 54.07
+     - 54.64
+     - 54.88
+     - at least 50 (slow corners)
+     - model with comparator noise and kT/C, 20 seeds at ss_hot and
+       ss_cold; typical from the nominal tt run of ``make datasheet-plots``
+   * - Comparator input common-mode spread in a conversion (mV)
+     - 5.77
+     - 5.77
+     - 16.16
+     - at most 40
+     - extracted array, cm
+   * - Comparator offset, sigma of 30 samples (mV)
+     - 2.58
+     -
+     - 2.79
+     - at most 4 (stretch 2)
+     - schematic, comp
+   * - Comparator input noise (mV rms)
+     - 0.38
+     - 0.46
+     - 0.51
+     -
+     - estimate from ``.noise`` over the integration window (model block run)
+   * - Model against transistors on the dc8 inputs (LSB)
+     -
+     - 1
+     -
+     - at most 1
+     - agree at tt
+   * - Sampling switch Ron, largest (ohm)
+     - 40.6
+     - 49.3
+     - 64.7
+     -
+     - schematic, bootsw_dc (``make -j8 blocks``, 2026-12-20)
+   * - Sampler THD at 9.69 MHz, full scale (dBc)
+     - -89.6
+     - -87.9
+     - -86.1
+     -
+     - schematic, bootsw (``make -j8 blocks``, 2026-12-20)
+   * - Largest voltage across any switch device (V)
+     - 1.870
+     -
+     - 1.944
+     - at most 1.95
+     - schematic, bootsw_dc
+   * - 256 Cu/CT, full-scale coverage
+     - 0.98941
+     -
+     - 0.99325
+     - at least 0.988
+     - extracted array, cdac_ratio
+   * - Controller setup slack, 240 MHz, 5 % derate (ns)
+     -
+     - -1.319
+     -
+     - at least 0
+     - OpenROAD flow, slow and fast corners. Missed, see below.
+   * - Controller hold slack (ns)
+     -
+     - 0.149
+     -
+     - at least 0
+     - OpenROAD flow
+   * - Controller route violations
+     -
+     - 0
+     -
+     - 0
+     - OpenROAD flow
+   * - Controller testbench, failing conversions of 1158
+     -
+     - 0
+     -
+     - 0
+     - Verilator, ideal front
+   * - Unknown outputs after reset
+     -
+     - 0
+     -
+     - 0
+     - Icarus
 
 Power
 -----
 
-POWER_TABLE
+Power at 20 MS/s, from the extracted-array run of dc8 over eight
+conversions (VDD and VREF) and from each block's own bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Supply or block
+     - tt
+     - Range
+     - Source
+   * - VDD
+     - 0.199 mW
+     - 0.164 to 0.227 mW
+     - dc8, sign-off run
+   * - VREF (the 0.9 V source through 10 ohm)
+     - 0.117 mW
+     - 0.106 to 0.129 mW
+     - dc8, sign-off run
+   * - VDD and VREF together
+     - 0.316 mW
+     - 0.291 to 0.333 mW
+     - dc8 (row limit 1.2 mW at tt)
+   * - DAC and drivers (VREF 117 uW, driver gates 102 uW on VDD)
+     - 0.219 mW
+     - 0.210 to 0.221 mW
+     - cdac_power (``make -j8``, 2026-12-21)
+   * - Comparator
+     - 0.056 mW
+     -
+     - comp_speed (``make -j8``, 2026-12-21)
+   * - Sampling switches, two
+     - 0.023 mW
+     -
+     - bootsw (``make -j8 blocks``, 2026-12-20)
+   * - Controller logic at 240 MHz, own supply
+     - 0.872 mW
+     -
+     - OpenROAD flow at ff_n40C_1v95, the higher of its two corners, with
+       OpenSTA's default activity
+
+The kit buffers on SAMPLE, CONV, CLKC and the DAC lines draw the rest of VDD.
 
 Transfer and linearity
 ----------------------
 
-LINEARITY_TEXT
+The transfer, DNL and INL below are the model's at tt with nominal
+parameters, from a ramp of 64 steps a code with noise off (``make
+datasheet-plots`` on 2026-12-21, DNL 0.090 LSB and INL 0.081 LSB). The
+largest DNL sits at the major transitions (codes 128, 256 and 384), where the
+previous decision's step is least settled. With mismatch, DNL is 0.083 to
+0.130 LSB at tt. At the slow corners the settling left by the controller's
+path raises it to 0.468 LSB (ss_cold) and 0.531 LSB (ss_hot).
 
 .. figure:: model_transfer.png
 
@@ -108,7 +307,10 @@ LINEARITY_TEXT
 Dynamic performance
 -------------------
 
-SPECTRUM_TEXT
+The model's SNDR for a 9.94 MHz sine at -0.5 dBFS over 1024 conversions is
+54.64 dB at tt (nominal, noise on) and 54.07 to 54.88 dB over 20 seeds at
+the slow corners. The ideal 9-bit converter gives 55.7 dB on the same record.
+The transistor run of ``make spectrum`` is given in the design review.
 
 .. figure:: model_spectrum.png
 
@@ -131,4 +333,26 @@ units and 31 ports). The other blocks are schematics.
 Estimated and not run
 ---------------------
 
-NOT_RUN_TEXT
+- The controller's timing does not close at the stock flow's slow corner
+  (ss_n40C_1v60 with a 5 % derate). Its worst setup slack is -1.319 ns. The
+  path from a comparator output to a DAC line takes 2.554 ns there, which
+  every transistor bench and the model carry at every corner. SAMPLE, CONV,
+  CODE and DONE are taken 0.95 ns after their clock edge in the benches,
+  while the flow has CONV up to about 2.6 ns after CLK falls at that corner,
+  which would cut a CLKC pulse. The converter is therefore shown to work at
+  240 MHz only with that estimate for the registered outputs.
+- Comparator noise is an estimate from ``.noise`` of the preamplifier at
+  its integrating operating point over its integration window, because
+  ngspice has no periodic noise analysis and its devices are silent in
+  transient. kT/C noise is computed from the loaded top capacitance. Both
+  are drawn in the model with a fixed seed and are absent from the
+  transistor runs.
+- DNL, INL and SNDR come from the model only. The transistor spectrum
+  (``make spectrum``) is one nominal run of 64 conversions at tt and is not
+  part of CI.
+- Only the DAC unit array is drawn and extracted. The switches, drivers,
+  comparator, decap and the kit cells between them are schematics with
+  junction areas and estimated wire loads, and the controller has no layout
+  in the converter's runs beyond its own flow.
+- Gain error and offset are untrimmed and are given only through the end
+  codes of dc8. No trim exists.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second review of
-the plan added three cases later (R2). A review of the first design added four
+the plan added three cases later (R2). Reviews of the design as it was built added six
 more (RV). Each finding below gives the failing case, its severity, the fix and
 the test or run that covers it. Figures name the run that made them.
 
@@ -213,3 +213,41 @@ the test or run that covers it. Figures name the run that made them.
      - An AC run of the cell gives 20.35 pF at cap low and 23.06 pF at tt.
        drv_step's droop at every corner and crossing is in
        ``doc/blocks.rst``.
+   * - RV-5
+     - The stock OpenROAD flow times the controller's path from a comparator
+       output to a DAC line at 2.48 to 2.61 ns at ss_n40C_1v60 with the 5 %
+       derate, against the plan's 0.6 ns and the 1.07 ns estimate the benches
+       carried. With it, dc8 at ss_cold gave an endpoint error of 4.598 LSB.
+     - Breaks linearity at the slow corners, and the model's DNL there.
+     - The benches carry the flow's path at every corner, in d_cosim and a
+       digital buffer on each line. The drivers are 2.5 times wider (200 um
+       pull-ups on lines 14 and 13) with the kit buffers one size up, and
+       sar9_decap is 10 plates, because a smaller decap recovers from each
+       step sooner through the 10 ohm feed. The flow's setup slack is still
+       negative, and is on the pending list after five attempts: (1) the
+       first RTL, -1.694 ns; (2) transparent bit latches with the comparator
+       output on D, buf_4 on OUTP and OUTN, and the next decision taken at
+       CLKC, -1.410 ns; (3) the code of decision 9 loaded from the
+       comparator, -1.493 ns, set back; (4) the line loads and the measured
+       settling of the wider drivers, -1.327 ns; (5) the same with the
+       10-plate decap, -1.319 ns.
+     - dc8 at every corner, and the model's dnl row at every corner with 20
+       samples. Before the sign-off run, ``signoff sim`` on 2026-12-21 gave
+       dc8 endpoint errors of 0.408 LSB at ss_cold and ss_hot and 0.411 LSB
+       at ff_cold, and model DNL of at most 0.468 LSB at ss_cold and
+       0.531 LSB at ss_hot. The decap count was chosen from 2-sample model
+       runs at ss_hot and ss_cold: 23 plates gave 0.78 and 0.58 LSB, 16
+       plates with wider drivers 0.62 and 0.64, 12 plates 0.56 and 0.44, and
+       10 plates 0.52 and 0.44.
+   * - RV-6
+     - The set-only bit latches put OUTP and OUTN on their enables. When CONV
+       rose, each latch's D rose before its enable closed, a race with
+       0.08 ns of margin at the fast corner that STA did not check.
+     - A bit could be set at the start of a conversion.
+     - The latches are transparent while CLK is high in their own decision,
+       with the comparator output gated by CONV on D, and CONV low clears
+       them.
+     - The flow bench's hold check at the closing edge (0.149 ns at the
+       slow corner in attempt 5), the logic bench and ctrl_unresolved, whose
+       comparator pulses now last until after CLK falls as the comparator's
+       do.

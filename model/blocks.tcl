@@ -196,12 +196,31 @@ proc blocks::dac_schedule {slot edge first_a first_b} {
 }
 
 # Steps and settled shares from the record of TOPP, TOPN and VREF. A step is
-# the top's move over its slot, and it must have stopped moving by the slot's
-# end: less than 0.02 LSB over the last 0.5 ns.
+# the top's move from the settled level before its edge to the level it
+# settles to. A top still moving at the slot's end (a slow line) is taken to
+# its final level by Aitken's extrapolation of a single pole from the last
+# nanosecond, and one that does not decay like a pole is refused.
+proc blocks::settled_level {rows column end lsb} {
+    set y1 [value_at $rows $column [expr {$end - 1.0e-9}]]
+    set y2 [value_at $rows $column [expr {$end - 0.5e-9}]]
+    set y3 [value_at $rows $column $end]
+    set late [expr {$y3 - $y2}]
+    if {abs($late) <= 0.02 * $lsb} {
+        return [list $y3 0]
+    }
+    set early [expr {$y2 - $y1}]
+    if {$early == 0 || $late / $early <= 0 || $late / $early >= 0.9} {
+        error [format "the top moves by %.3f mV and then %.3f mV over the last 1 ns of its slot, which is no settling" \
+            [expr {$early * 1e3}] [expr {$late * 1e3}]]
+    }
+    return [list [expr {$y3 - $late * $late / ($late - $early)}] 1]
+}
+
 proc blocks::dac_steps {rows schedule window vref} {
     set lsb [expr {2.0 * $vref / 512}]
     set result [dict create]
     set droop 0.0
+    set extrapolated 0
     foreach entry $schedule {
         lassign $entry pattern decision start middle end moved
         if {$window <= 0 || $middle + $window >= $end} {
@@ -210,19 +229,21 @@ proc blocks::dac_steps {rows schedule window vref} {
         set instant [expr {$middle + $window}]
         set sides {}
         foreach {side column} {p 1 n 2} {
-            set before [value_at $rows $column $start]
-            set after [value_at $rows $column $end]
-            set late [value_at $rows $column [expr {$end - 0.5e-9}]]
-            if {abs($after - $late) > 0.02 * $lsb} {
-                error [format "the %s top still moves by %.3f mV at the end of decision %d of pattern %s" \
-                    [string toupper $side] [expr {($after - $late) * 1e3}] $decision [string toupper $pattern]]
+            if {$decision == 1} {
+                set early [value_at $rows $column [expr {$start - 0.5e-9}]]
+                set level($side) [value_at $rows $column $start]
+                if {abs($level($side) - $early) > 0.02 * $lsb} {
+                    error [format "the %s top still moves by %.3f mV before the first decision of pattern %s" \
+                        [string toupper $side] [expr {($level($side) - $early) * 1e3}] [string toupper $pattern]]
+                }
             }
-            set early [value_at $rows $column [expr {$start - 0.5e-9}]]
-            if {$decision == 1 && abs($before - $early) > 0.02 * $lsb} {
-                error [format "the %s top still moves by %.3f mV before the first decision of pattern %s" \
-                    [string toupper $side] [expr {($before - $early) * 1e3}] [string toupper $pattern]]
+            if {[catch {settled_level $rows $column $end $lsb} settled]} {
+                error "$settled: [string toupper $side] top, decision $decision of pattern [string toupper $pattern]"
             }
-            dict set sides $side [list [expr {$after - $before}] [expr {[value_at $rows $column $instant] - $before}]]
+            lassign $settled after slow
+            incr extrapolated $slow
+            dict set sides $side [list [expr {$after - $level($side)}] [expr {[value_at $rows $column $instant] - $level($side)}]]
+            set level($side) $after
         }
 
         foreach pair $moved {
@@ -263,6 +284,7 @@ proc blocks::dac_steps {rows schedule window vref} {
         }
     }
     dict set result vref_droop_mv $droop
+    dict set result extrapolated_levels $extrapolated
     return $result
 }
 

@@ -107,9 +107,28 @@ test blocks-dac-4 {a line that moves at the next decision is refused} -body {
     blocks::dac_steps [dac_rows $schedule 0.3e-9 {0 0} {a/p/14 {4.1667e-9 1}}] $schedule 1.2e-9 0.9
 } -returnCodes error -match glob -result {line 14 of the P side steps by 0.000 mV*}
 
-test blocks-dac-5 {a step that has not settled by the end of its slot is refused} -body {
-    blocks::dac_steps [dac_rows $schedule 1.0e-9 {0 0}] $schedule 1.2e-9 0.9
-} -returnCodes error -match glob -result {the P top still moves by * at the end of decision 1 of pattern A}
+test blocks-dac-5 {a step still settling at the end of its slot is taken to its final level} -body {
+    set result [blocks::dac_steps [dac_rows $schedule 1.0e-9 {0 0}] $schedule 1.2e-9 0.9]
+    list [near [dict get $result step_p_14] [expr {-0.225 * 0.99}] 2e-5] \
+        [near [dict get $result step_n_12] [expr {-0.1125 * 0.99}] 2e-5] \
+        [near [dict get $result settled_p_14] [expr {1 - exp(-1.2)}] 2e-4] \
+        [near [dict get $result settled_n_13] [expr {1 - exp(-1.2)}] 2e-4] \
+        [expr {[dict get $result extrapolated_levels] > 0}]
+} -result {1 1 1 1 1}
+
+test blocks-dac-5b {a top that ramps at the end of its slot is refused} -body {
+    set rows [dac_rows $schedule 0.3e-9 {0 0}]
+    lassign [lindex $schedule 0] pattern decision start middle end
+    set ramped {}
+    foreach row $rows {
+        lassign $row time top_p
+        if {$time > $end - 1.2e-9 && $time <= $end} {
+            lset row 1 [expr {$top_p + ($time - ($end - 1.2e-9)) * 1e7}]
+        }
+        lappend ramped $row
+    }
+    blocks::dac_steps $ramped $schedule 1.2e-9 0.9
+} -returnCodes error -match glob -result {the top moves by * and then * over the last 1 ns of its slot, which is no settling: P top, decision 1 of pattern A}
 
 test blocks-dac-6 {a top that moves where only the other side switches is refused} -body {
     set rows [dac_rows $schedule 0.3e-9 {0 0}]
