@@ -112,7 +112,9 @@ below that. They were 80 um until the controller's path from the OpenROAD
 flow (2.48 ns at its slow corner) left about 1 ns of the cycle for settling
 at ss_cold, and the kit buffers ahead of them went one size up with them
 (buf_16 on lines 14 and 13). The driver figures below are from ``make -j8``
-of the drv_step and cdac_power runs after that change, on 2026-12-21. sar9_decap is 23 plates of 22.24 x 22.24 um. drv_step switches the
+of the drv_step and cdac_power runs after that change, on 2026-12-21, with
+sar9_decap at 23 plates. sar9_decap is now 10 plates of 22.24 x 22.24 um,
+with which drv_step at ss_cold settles in 1.05 ns. drv_step switches the
 largest pair as after the first decision, with VREF through 10 ohm, and
 settle time runs from the input edge's 50 % point to the last time the
 differential top is outside 1/4 LSB. Its tops carry the plan's budget loads
@@ -178,10 +180,13 @@ a unit above the kit's model, of which an extraction of a single unit puts
 the capm screens in silicon. The weights keep their ratios, because every
 unit carries the same amount.
 
-The decap is 23.06 pF at tt and 20.35 pF at cap low (an AC run of the cell),
-which meets its floor, and 10 ohm x C is 0.26 ns at cap high against the
-plan's 0.2 ns. With a spread of about 12 % each way both cannot hold, and the
-droop above stays inside 1/4 LSB at every corner and crossing.
+The decap was 23 plates, 23.06 pF at tt and 20.35 pF at cap low (an AC run of
+the cell), which met the plan's 20 pF floor with 10 ohm x C of 0.26 ns at cap
+high. Once the controller's path left the drivers about 1 ns, that decap held
+its droop into the next decision, and the model gave 0.78 LSB of DNL at
+ss_hot. It is now 10 plates, about 10.0 pF at tt and 8.85 pF at cap low (the
+per-plate values of that AC run), with 10 ohm x C of 0.11 ns at cap high, and
+the model gives 0.53 LSB at ss_hot. The floor is on the pending list.
 
 Comparator (sar9_comp)
 ----------------------
@@ -190,8 +195,9 @@ An integrating preamplifier (nfet pair 8/0.6 um, no static bias) feeds a
 StrongARM latch with a pfet input pair that wakes once the preamplifier
 outputs have fallen by |Vtp|, after a gain of about 11. Two inverters on each
 side return both outputs to zero while CLKC is low. comp_speed gives the
-decision time for a 0.5 LSB input with CT on the inputs and a kit-cell input
-on the outputs. The noise figure is an estimate from ``.noise`` of the
+decision time for a 0.5 LSB input with CT on the inputs and a kit buf_4 on
+each output, as in sar9_analog since the controller's flow (``make -j8`` of
+comp_speed on 2026-12-21). The noise figure is an estimate from ``.noise`` of the
 preamplifier held at its integrating operating point, not a transient noise
 run.
 
@@ -206,10 +212,10 @@ run.
      - ff_cold
    * - Decision time at 0.5 LSB (ns)
      - 0.8 at ss
-     - 0.418
-     - 0.573
-     - 0.659
-     - 0.302
+     - 0.420
+     - 0.576
+     - 0.662
+     - 0.305
    * - Input noise, estimated from .noise (mV rms)
      - 0.6
      - 0.45
@@ -225,14 +231,14 @@ run.
    * - Kickback residual before the next decision (LSB)
      - 0.25
      - 0.00003
-     - 0.00006
+     - 0.00000
      - 0.00003
      - 0.00003
    * - Power at 20 MS/s (mW)
      - 0.15
      - 0.056
-     - 0.049
-     - 0.044
+     - 0.050
+     - 0.045
      - 0.066
 
 Offset sigma over 30 fixed-seed mismatch samples comes from the comp bench in
@@ -246,9 +252,11 @@ ranges. ``make -j8 crossings`` on 2026-12-20 ran each block's shortest bench
 once at slow and cold (ss_cold), at fast and hot with low supply (ff_hot_low:
 ff, 1.7 V, 85 C, res and cap low) and with the passives against the
 transistors (ss_cold_rclow: ss, 1.7 V, -10 C, res and cap low; ff_cold_rchigh:
-ff, 1.9 V, -10 C, res and cap high), and dc8 at ff_hot_low. The corners are in
-``corners/crossings.toml``, which only ``signoff sim`` reads. The array is the
-extraction and the other blocks are schematics.
+ff, 1.9 V, -10 C, res and cap high), and dc8 at ff_hot_low. The drv_step rows
+and dc8 are from ``make -j5`` of those runs on 2026-12-21, after the drivers
+and decap of the review's RV-5. The corners are in ``corners/crossings.toml``,
+which only ``signoff sim`` reads. The array is the extraction and the other
+blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -279,16 +287,16 @@ extraction and the other blocks are schematics.
      - 9.6
    * - drv_step settle time (ns)
      - 2.0
-     - 1.84
-     - 1.00
-     - 1.45
-     - 1.22
+     - 1.05
+     - 0.79
+     - 0.85
+     - 0.88
    * - drv_step VREF droop (mV)
      - 0.88
-     - 0.72
-     - 0.08
-     - 0.19
-     - 0.24
+     - 0.04
+     - 0.00
+     - 0.01
+     - 0.01
    * - cdac_ratio 256 Cu/CT
      - 0.988
      - 0.99325
@@ -304,7 +312,8 @@ extraction and the other blocks are schematics.
 
 dc8 at ff_hot_low converts the eight inputs to 5, 67, 132, 188, 324, 380, 445
 and 506, an endpoint error of 0.411 LSB with steps of at least 56 codes, and
-0.220 mW (``signoff sim`` after the switch's last change).
+0.298 mW (``make -j5`` of the crossings on 2026-12-21, with the controller's
+flow-timed path).
 
 The first run of the crossings gave 2.073 V from drain to gate on the
 switch's M7 at ff_cold_rchigh. The gate had fallen and M5 tied PGATE to CTOP,

@@ -309,8 +309,12 @@ Dynamic performance
 
 The model's SNDR for a 9.94 MHz sine at -0.5 dBFS over 1024 conversions is
 54.64 dB at tt (nominal, noise on) and 54.07 to 54.88 dB over 20 seeds at
-the slow corners. The ideal 9-bit converter gives 55.7 dB on the same record.
-The transistor run of ``make spectrum`` is given in the design review.
+the slow corners. The model with ideal parameters (model_run with no
+parameter file) gives 55.7 dB on the same record.
+On transistors, ``make spectrum`` (2026-12-21, tt, nominal, no device
+noise) converts 64 samples of a 9.6875 MHz sine at -0.5 dBFS with an SNDR of
+56.28 dB, where the model on the same record gives 55.18 dB without noise. The
+transistor run takes about 45 CPU minutes and is not part of CI.
 
 .. figure:: model_spectrum.png
 

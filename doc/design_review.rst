@@ -115,14 +115,20 @@ the test or run that covers it. Figures name the run that made them.
      - The run time was over the 30-minute aim.
      - Breaks CI's aim.
      - Benches sized to the plan's table of CPU minutes.
-     - The clean-clone run of ``.ci/run`` on 2026-12-20 took 9.8 minutes on
-       8 cores (57 CPU minutes of ngspice, Magic and Netgen). From the run
-       folders: a dc8 run took 5.3 minutes (plan 6), cm 2.5 (plan 2.5), a
-       comp sample 10 s (plan 15 s), bootsw_dc, which is not in the plan,
-       0.8 minutes, and the cm_move fault 6.7 minutes over four corners. The
-       array's configuration (DRC, LVS, extraction, cdac_ratio and its fault)
-       took under half a minute against the plan's 5. The model, agree, logic
-       and flow benches and their faults are not built yet.
+     - The clean-clone run of ``.ci/run`` on 2026-12-21 took 29.3 minutes on
+       8 cores, inside the 30-minute aim with little to spare, while the
+       transistor spectrum of ``make spectrum`` held one core for its first
+       16 minutes. From the run
+       folders, in minutes of wall time per run while the runs shared the
+       8 cores (near CPU minutes, somewhat above them): dc8 9.5 (plan 6),
+       cm 4.5 (plan 2.5), a comp sample 0.2 (plan 0.25), a model sample 0.46
+       over its three block runs and the model (plan 0.5), agree 7.6 (plan
+       7), logic 0.5 (plan 1), flow 4.8 (plan 5), bootsw_dc 1.0. The model
+       runs 60 times (20 samples at tt for dnl and 20 at each slow corner for
+       sndr) and its fault 20 more. The faults took 7.1 minutes together.
+       dc8 and cm grew with the wider drivers and larger kit buffers of RV-5
+       and are over their lines. They are the first to shorten before
+       anything is added.
    * - R2-1
      - Inputs half an LSB past a transition sit where a lagging step gives
        the same decision, so a 20 LSB lag leaves all eight codes unchanged.
@@ -164,7 +170,14 @@ the test or run that covers it. Figures name the run that made them.
        term times a quadratic in the input, fitted to 12 hold instants of
        an 11.667 MHz full-scale sine through 100 ohm into the real array
        at each corner and sample (the sampler block run). Its slope term
-       is -0.37 to -0.61 ns, close to a pure delay.
+       is -0.37 to -0.61 ns, close to a pure delay. ``make spectrum`` on
+       2026-12-21 ran the whole converter on transistors at tt with 64
+       conversions of a 9.6875 MHz sine at -0.5 dBFS (31 cycles, after the
+       conversion that follows reset): SNDR 56.28 dB, with no device noise.
+       The model on the same record at the same corner, nominal as the
+       transistors are, gives 55.18 dB without noise and 54.32 dB with it,
+       and 55.64 and 54.64 dB over 1024 conversions. A 64-point record
+       leaves about 1 dB of scatter from the quantisation pattern alone.
    * - RV-1
      - Every leaf was a grid of devices with a net label on every pin and no
        wire, written by a script, so its topology could not be read or

@@ -1,6 +1,3 @@
-# The agree bench: the transistor dc8 deck and the model, on the same nine
-# inputs at this corner, and the largest code difference over the eight kept.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_measure.tcl]
 source [file join $root scripts model_setup.tcl]

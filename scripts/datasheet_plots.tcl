@@ -1,7 +1,3 @@
-# Writes the datasheet's plots in doc/ from a model bench run folder and a
-# model trace of the dc8 inputs: make datasheet-plots
-#   tclsh scripts/datasheet_plots.tcl MODEL_RUN_FOLDER VCD RUN_LABEL
-
 package require math::fourier
 
 set root [file dirname [file dirname [file normalize [info script]]]]

@@ -1,5 +1,3 @@
-# Linearity from a slow ramp's code histogram and SNDR from a sine fit, both on model codes
-
 namespace eval model_measure {}
 
 proc model_measure::read_codes {path} {

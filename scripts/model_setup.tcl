@@ -1,5 +1,3 @@
-# Runs the Verilator model of sar9 on block parameters, for the model and agree benches
-
 namespace eval model_setup {}
 
 proc model_setup::run_folder {} {

@@ -1,6 +1,3 @@
-# The model on the transistor spectrum's record: 64 conversions of a 31-cycle
-# sine at -0.5 dBFS, with and without its noise, beside the 1024-point record.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_measure.tcl]
 source [file join $root scripts model_setup.tcl]

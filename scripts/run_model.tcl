@@ -1,6 +1,3 @@
-# The model bench: block runs at this corner and sample set the model's
-# parameters, then the model converts a slow ramp and a near-Nyquist sine.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_measure.tcl]
 source [file join $root scripts model_setup.tcl]

@@ -64,13 +64,14 @@ mismatch sample.
 | bootsw_stress (the project's own row), largest voltage between two terminals of any switch device | at most 1.95 V | 1.870 to 1.944 V | all four | schematic | met |
 | coverage (signoff/sar9_cdac.toml), 256 Cu/CT | at least 0.988 | 0.98941 to 0.99325 | all four | extracted array | met |
 
-`signoff run` on `signoff/sar9_cdac.toml` ends in SIGNOFF PASS: the array is DRC clean in the
+That `.ci/run` took 29.3 minutes on 8 cores. `signoff run` on `signoff/sar9_cdac.toml` ends in
+SIGNOFF PASS: the array is DRC clean in the
 kit's KLayout deck and Magic's rules, and LVS matches its 510 units and 31 ports. `signoff run`
 on `signoff/sar9.toml` ends in SIGNOFF OPEN, with only flow_setup failing, which is on the
 pending list. All four planted faults are caught: a split pair's *b* half on its *a* half's
-driver line (cm_move), line 11's pull-up drawn a tenth as wide (dnl), a unit's bottom plate on
-its neighbour's line (LVS of the array), and a *b* half driven from the wrong latch polarity
-(logic_bench).
+driver line (cm_move 117 to 136 mV), line 11's pull-up drawn a tenth as wide (dnl 19.9 to
+20.7 LSB), a unit's bottom plate on its neighbour's line (LVS of the array), and a *b* half
+driven from the wrong latch polarity (1023 failing conversions in logic_bench).
 
 The controller does not close timing at the flow's slow corner (ss_n40C_1v60). Its path from a
 comparator output to a DAC line takes 2.554 ns there against the plan's 0.6 ns, and CONV reaches
