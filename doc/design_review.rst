@@ -115,20 +115,19 @@ the test or run that covers it. Figures name the run that made them.
      - The run time was over the 30-minute aim.
      - Breaks CI's aim.
      - Benches sized to the plan's table of CPU minutes.
-     - The clean-clone run of ``.ci/run`` on 2026-12-21 took 29.3 minutes on
-       8 cores, inside the 30-minute aim with little to spare, while the
-       transistor spectrum of ``make spectrum`` held one core for its first
-       16 minutes. From the run
-       folders, in minutes of wall time per run while the runs shared the
-       8 cores (near CPU minutes, somewhat above them): dc8 9.5 (plan 6),
-       cm 4.5 (plan 2.5), a comp sample 0.2 (plan 0.25), a model sample 0.46
-       over its three block runs and the model (plan 0.5), agree 7.6 (plan
-       7), logic 0.5 (plan 1), flow 4.8 (plan 5), bootsw_dc 1.0. The model
-       runs 60 times (20 samples at tt for dnl and 20 at each slow corner for
-       sndr) and its fault 20 more. The faults took 7.1 minutes together.
-       dc8 and cm grew with the wider drivers and larger kit buffers of RV-5
-       and are over their lines. They are the first to shorten before
-       anything is added.
+     - The last clean-clone run of ``.ci/run`` on 2026-12-21 (commit 4b218f6)
+       took 23.0 minutes on 8 cores, and the one before it 29.3 minutes
+       while the transistor spectrum of ``make spectrum`` held one core. From
+       the last run's folders, in minutes of wall time per run while the
+       runs shared the 8 cores (near CPU minutes, somewhat above them): dc8
+       8.3 (plan 6), cm 4.1 (plan 2.5), a comp sample 0.16 (plan 0.25), a
+       model sample 0.37 over its three block runs and the model (plan 0.5),
+       agree 6.0 (plan 7), logic 0.35 (plan 1), flow 3.5 (plan 5), bootsw_dc
+       0.82. The model runs 60 times (20 samples at tt for dnl and 20 at each
+       slow corner for sndr) and its fault 20 more. The faults took
+       4.7 minutes together. dc8 and cm grew with the wider drivers and
+       larger kit buffers of RV-5 and are over their lines. They are the
+       first to shorten before anything is added.
    * - R2-1
      - Inputs half an LSB past a transition sit where a lagging step gives
        the same decision, so a 20 LSB lag leaves all eight codes unchanged.

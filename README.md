@@ -64,7 +64,7 @@ mismatch sample.
 | bootsw_stress (the project's own row), largest voltage between two terminals of any switch device | at most 1.95 V | 1.870 to 1.944 V | all four | schematic | met |
 | coverage (signoff/sar9_cdac.toml), 256 Cu/CT | at least 0.988 | 0.98941 to 0.99325 | all four | extracted array | met |
 
-That `.ci/run` took 29.3 minutes on 8 cores. `signoff run` on `signoff/sar9_cdac.toml` ends in
+The last `.ci/run`, on commit 4b218f6, took 23.0 minutes on 8 cores with the same figures. `signoff run` on `signoff/sar9_cdac.toml` ends in
 SIGNOFF PASS: the array is DRC clean in the
 kit's KLayout deck and Magic's rules, and LVS matches its 510 units and 31 ports. `signoff run`
 on `signoff/sar9.toml` ends in SIGNOFF OPEN, with only flow_setup failing, which is on the
