@@ -76,7 +76,7 @@ clean:
 sim: netlists cosim layout
 	signoff sim $(CONFIG) dc8 --corner tt
 
-# The whole converter on a near-Nyquist sine at tt, outside CI (about 25 CPU minutes),
+# The whole converter on a near-Nyquist sine at tt, outside CI (about 45 CPU minutes),
 # and the model on the same record at the same corner, nominal as the transistors are
 spectrum: netlists cosim model layout
 	signoff sim $(CONFIG) spectrum --corner tt -j 1 --out build/spectrum

@@ -12,7 +12,7 @@ set levels [model_setup::dc8_levels $root]
 
 # MODEL PARAMETERS
 # The block runs also leave the run folder's .spiceinit and kit cells
-set parameters [block_params $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder [model_setup::logic_delay $root]]
+set parameters [model_setup::block_run $root $folder]
 
 # TRANSISTORS
 # Copies of the dc8 deck, its harness and the controller, with $ROOT filled

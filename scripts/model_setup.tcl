@@ -58,6 +58,13 @@ proc model_setup::logic_delay {root} {
     return [expr {$cosim * 1e-9 + $bridge * 1e-12 + $line * 1e-9 + $edge * 0.5e-12}]
 }
 
+# Block runs of this corner and sample through signoff's header and cells,
+# with the benches' own logic delay
+proc model_setup::block_run {root folder} {
+    global env
+    return [block_params $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder [logic_delay $root]]
+}
+
 # The dc8 deck's nine differential inputs, the first after reset
 proc model_setup::dc8_levels {root} {
     set channel [open [file join $root benches dc8.sp] r]

@@ -5,7 +5,7 @@ source [file join $root model blocks.tcl]
 
 set folder [model_setup::run_folder]
 set binary [model_setup::model_binary $root]
-set parameters [block_params $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder [model_setup::logic_delay $root]]
+set parameters [model_setup::block_run $root $folder]
 set seed [model_setup::sample_seed]
 set amplitude [expr {0.9 * pow(10, -0.5 / 20)}]
 

@@ -7,8 +7,7 @@ set folder [model_setup::run_folder]
 set binary [model_setup::model_binary $root]
 
 # BLOCK RUNS
-set logic_delay [model_setup::logic_delay $root]
-set parameters [block_params $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder $logic_delay]
+set parameters [model_setup::block_run $root $folder]
 set seed [model_setup::sample_seed]
 
 # RAMP

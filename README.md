@@ -135,7 +135,7 @@ gnuplot (Debian's gnuplot-nox) and ImageMagick, both outside CI.
   model and agree benches run. `make logic` runs the controller's testbench and reset test, and
   `make flow` its OpenROAD flow, as their benches do.
 - `make spectrum` runs the whole converter on transistors with a 64-conversion near-Nyquist sine
-  at tt (about 25 CPU minutes, outside CI), and the model on the same record.
+  at tt (about 45 CPU minutes, outside CI), and the model on the same record.
 
 ## Repository
 
