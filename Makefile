@@ -4,7 +4,7 @@ CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists cosim model layout layout-png sim test tcltest drv-step blocks crossings spectrum logic flow datasheet-plots cdac-power-sources cases clean
+.PHONY: all netlists cosim model layout layout-png sim test tcltest drv-step blocks crossings spectrum logic flow ctrl-delays datasheet-plots cdac-power-sources cases clean
 
 all: netlists cosim model layout
 
@@ -157,7 +157,17 @@ build/crossings/%.log: $(NETLISTS) build/sar_ctrl.so build/layout/sar9_cdac.gds
 	mv $@.run $@
 
 # GENERATED SOURCES
-# The cdac_power sources and the test records are committed; these rewrite them.
+# The cdac_power sources, the controller's delays and the test records are
+# committed; these rewrite them. The flow bench fails while the committed
+# delays differ from its run, so ctrl-delays goes on past that failure and
+# writes the include from the figures the run left.
+ctrl-delays:
+	rm -f build/flow/delays.txt
+	-tclsh flow/run_flow.tcl
+	tclsh scripts/ctrl_delays.tcl build/flow/delays.txt \
+	  "the flow bench of $$(date -u +%F) (make ctrl-delays, rtl/sar_ctrl.sv $$(git hash-object rtl/sar_ctrl.sv | cut -c1-10), flow/sar_ctrl.sdc $$(git hash-object flow/sar_ctrl.sdc | cut -c1-10))" \
+	  benches/ctrl_delays.spice
+
 cdac-power-sources:
 	tclsh benches/generate/cdac_power_pwl.tcl
 

@@ -18,11 +18,11 @@ VINN inn_src 0 PWL(0 {vcm-(code0-256)*lsb/2}
 + 136.5n {vcm-(code2-256)*lsb/2} 138.5n {vcm-(code3-256)*lsb/2})
 
 .control
-save v(xana.topp) v(xana.topn) v(xana.clkc)
+save v(xana.topp) v(xana.topn) v(clkc_a)
 tran 20p 213n 0 20p
 let topp = v(xana.topp)
 let topn = v(xana.topn)
-let clkc = v(xana.clkc)
+let clkc = v(clkc_a)
 set wr_singlescale
 set wr_vecnames
 wrdata cm_tops.txt topp topn clkc

@@ -29,14 +29,16 @@ VINN inn_src 0 PWL(0 {vcm-(code0-256)*lsb/2}
 + 386.5n {vcm-(code7-256)*lsb/2} 388.5n {vcm-(code8-256)*lsb/2})
 
 .control
-save v(inp_src) v(inn_src) v(vdd) v(vref_src) i(Vvdd) i(Vvref) v(xana.clkc) v(outn) v(xana.gn14)
-tran 20p 466n 0 20p
+save v(inp_src) v(inn_src) v(vdd) v(vref_src) i(Vvdd) i(Vvref) v(clkc_a) v(outn) v(xana.gn14)
++ v(xana.topp) v(xana.topn) v(xana.sample_buf)
+* The ninth DONE rises about 469 ns in, half a cycle after its CODE loads
+tran 20p 471n 0 20p
 
 * CYCLE BUDGET
 * Decision 1 of the first kept conversion (the tenth CLKC rise) resolves low,
 * so OUTN rises and the N side's line 14 gate follows.
 let half = v(vdd)[0] / 2
-meas tran clkc_rise when v(xana.clkc)=$&half rise=10
+meas tran clkc_rise when v(clkc_a)=$&half rise=10
 meas tran outn_rise when v(outn)=$&half rise=1 td=$&clkc_rise
 meas tran gate_rise when v(xana.gn14)=$&half rise=1 td=$&clkc_rise
 let decision_ns = (outn_rise - clkc_rise) * 1e9
@@ -59,10 +61,20 @@ let vref_mw = vref_w * 1e3
 print power_mw
 print vdd_mw
 print vref_mw
+
+* RECORDS
 set wr_singlescale
 set wr_vecnames
 let inp = v(inp_src)
 let inn = v(inn_src)
 wrdata dc8_inputs.txt inp inn
+let topp = v(xana.topp)
+let topn = v(xana.topn)
+let clkc = v(clkc_a)
+let sample_buf = v(xana.sample_buf)
+let supply = v(vdd)
+wrdata dc8_tops.txt topp topn clkc sample_buf supply
 eprint sample done code8 code7 code6 code5 code4 code3 code2 code1 code0 > dc8_events.txt
+eprint clk_latch clkc_q dp14_q dn14_q dp12_q dn12_q dp10_q dn10_q dp8_q dn8_q dp6_q dn6_q
++ dp4_q dn4_q dp2_q dn2_q dp1_q dn1_q high9_q low9_q > dc8_latches.txt
 .endc

@@ -1,23 +1,58 @@
-* The path from OUTP or OUTN to a DAC line is the flow bench's slow-corner
-* path, 2.554 ns in its routed run at ss_n40C_1v60 with the 5 % derate
-* (attempt 5 of 2026-12-21: input buffer, and2_1, dlxtp_1 D to Q, inv_1 and
-* the output buffer into buf_16), used at every corner. It is split as
-* 0.02 ns in the input bridge, 0.95 ns in the controller, 1.484 ns in the
-* line buffers below and 0.1 ns to the 50 % point of the output edge.
-*
-* SAMPLE, CONV, CODE and DONE leave 0.95 ns after their clock edge. The flow
-* has CONV up to about 2.6 ns after CLK falls at ss_n40C_1v60, which would cut
-* a CLKC pulse, and that miss is the open flow_setup row.
+* DELAYS
+* Each output reaches its node at CLK's 50 % point at the controller's pin,
+* plus the tree's insertion delay of the launching edge, plus the flow's
+* figure for its group. A line counts from OUTP or OUTN instead. The fixed
+* pieces below are taken out of each buffer so that the sums are exact.
+.include $ROOT/benches/ctrl_delays.spice
+.param bridge_delay=10p model_delay=10p edge=200p
+
+* CLKC leaves the gate almost with the latches' clock, sooner than the model's
+* delay and half an edge allow. The model's clock therefore runs early by the
+* shortfall of each edge, and the groups it launches wait that much longer.
+* Its latches close up to 0.11 ns early, which can only add undecided decisions.
+.param clkc_wait_rise={max(0, ctrl_clkc_rise-model_delay-edge/2)}
+.param clkc_wait_fall={max(0, ctrl_clkc_fall-model_delay-edge/2)}
+.param early_rise={clkc_wait_rise-(ctrl_clkc_rise-model_delay-edge/2)}
+.param early_fall={clkc_wait_fall-(ctrl_clkc_fall-model_delay-edge/2)}
+
+* A remainder below zero turns into the square root of a negative number,
+* which XSPICE rejects as a bad value, so the run stops instead of clamping.
+.func rest(x) {x >= 0 ? x : sqrt(x)}
+
+* INPUTS
+* The bridge acts at the first time point past mid-supply, so an arrival can
+* land up to one 20 ps step late.
 Ain [clk rst_src outp outn] [clk_d rst_d outp_d outn_d] bridge_in
-.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p)
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay})
 
-Actrl [clk_d rst_d outp_d outn_d]
-+ [code8 code7 code6 code5 code4 code3 code2 code1 code0 done
-+  sample conv dp14_q dp13_q dp12_q dp11_q dp10_q dp9_q dp8_q dp7_q dp6_q dp5_q dp4_q dp3_q dp2_q dp1_q dp0
-+  dn14_q dn13_q dn12_q dn11_q dn10_q dn9_q dn8_q dn7_q dn6_q dn5_q dn4_q dn3_q dn2_q dn1_q dn0] controller
-.model controller d_cosim(simulation="$ROOT/build/sar_ctrl.so" delay=0.95n)
+* The Verilated latches have no tree, so their clock takes its delay here
+Atree clk_d clk_latch tree_path
+.model tree_path d_buffer(rise_delay={rest(ctrl_tree_rise-bridge_delay-early_rise)}
++ fall_delay={rest(ctrl_tree_fall-bridge_delay-early_fall)} input_load=1f)
 
-* LINE PATH
+* CONTROLLER
+Actrl [clk_latch rst_d outp_d outn_d]
++ [code8_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q done_q
++  high9_q low9_q sample_q clkc_q
++  dp14_q dp13_q dp12_q dp11_q dp10_q dp9_q dp8_q dp7_q dp6_q dp5_q dp4_q dp3_q dp2_q dp1_q
++  dn14_q dn13_q dn12_q dn11_q dn10_q dn9_q dn8_q dn7_q dn6_q dn5_q dn4_q dn3_q dn2_q dn1_q] controller
+.model controller d_cosim(simulation="$ROOT/build/sar_ctrl.so" delay={model_delay})
+
+* OUTPUT GROUPS
+Asample sample_q sample sample_path
+Aclkc clkc_q clkc_out clkc_path
+Adone done_q done done_path
+Acode8 code8_q code8 code_path
+Acode7 code7_q code7 code_path
+Acode6 code6_q code6 code_path
+Acode5 code5_q code5 code_path
+Acode4 code4_q code4 code_path
+Acode3 code3_q code3 code_path
+Acode2 code2_q code2 code_path
+Acode1 code1_q code1 code_path
+Acode0 code0_q code0 code_path
+Ahigh9 high9_q high9 last_path
+Alow9 low9_q low9 last_path
 Adp14 dp14_q dp14 line_path
 Adp13 dp13_q dp13 line_path
 Adp12 dp12_q dp12 line_path
@@ -46,4 +81,23 @@ Adn4 dn4_q dn4 line_path
 Adn3 dn3_q dn3 line_path
 Adn2 dn2_q dn2 line_path
 Adn1 dn1_q dn1 line_path
-.model line_path d_buffer(rise_delay=1.484n fall_delay=1.484n input_load=1f)
+.model sample_path d_buffer(rise_delay={rest(ctrl_sample_rise+early_fall-model_delay-edge/2)}
++ fall_delay={rest(ctrl_sample_fall+early_fall-model_delay-edge/2)} input_load=1f)
+.model clkc_path d_buffer(rise_delay={clkc_wait_rise} fall_delay={clkc_wait_fall} input_load=1f)
+.model line_path d_buffer(rise_delay={rest(ctrl_line_rise-bridge_delay-model_delay-edge/2)}
++ fall_delay={rest(ctrl_line_fall-bridge_delay-model_delay-edge/2)} input_load=1f)
+
+* CODE, DONE and decision 9's pair stay digital, so their events are the 50 % points
+.model code_path d_buffer(rise_delay={rest(ctrl_code_rise+early_fall-model_delay)}
++ fall_delay={rest(ctrl_code_fall+early_fall-model_delay)} input_load=1f)
+.model done_path d_buffer(rise_delay={rest(ctrl_done_rise+early_rise-model_delay)}
++ fall_delay={rest(ctrl_done_fall+early_rise-model_delay)} input_load=1f)
+.model last_path d_buffer(rise_delay={rest(ctrl_line_rise-bridge_delay-model_delay)}
++ fall_delay={rest(ctrl_line_fall-bridge_delay-model_delay)} input_load=1f)
+
+* PORTS
+Aout [sample clkc_out dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
++     dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1]
++    [sample_a clkc_a dp14_a dp13_a dp12_a dp11_a dp10_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a
++     dn14_a dn13_a dn12_a dn11_a dn10_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise={edge} t_fall={edge})

@@ -342,3 +342,75 @@ Yosys's reader and the flow's pin spacing
   stayed after routing.
 - Fix: the flow reads the RTL with the slang front end and keeps a 4 um core
   margin.
+
+Comparator outputs on the line latches at SAMPLE's rise
+-------------------------------------------------------
+
+- Seen: the first cut of the one-latch loop cleared the line latches by
+  holding them open while CONV was low. The logic bench flagged 1124 of 1186
+  conversions with lines set just after SAMPLE rose, and 18 more in reset.
+- Cause: CONV falls on the same CLK edge as CLKC, and the comparator returns
+  to zero only 0.2 to 0.5 ns after CLKC falls. The opened latches passed
+  decision 9's output to half the lines for that time, at the start of
+  tracking and whenever reset landed in a decision. That reopening was not a
+  timed path either.
+- Fix: each line latch is the kit's latch with a reset (dlrtp), cleared from
+  a register of its own at SAMPLE's rise and in reset, with nothing on D. The
+  clear lets go more than a cycle before decision 1, while every latch is
+  closed. The logic bench then gave 0 failures in 1158 conversions.
+
+Comparator clock unknown in reset
+---------------------------------
+
+- Seen: the Icarus reset test counted 116 unknown output bits, and the logic
+  bench saw CLKC high in reset.
+- Cause: the latch-based gate of CLKC had no reset. With CLK still unknown in
+  reset, CLKC was unknown, so were the comparator's outputs, and so every
+  line. A reset inside a decision let CLKC run on to CLK's fall.
+- Fix: RST_N enters the gate's AND, so CLKC is low from the assertion of
+  reset. The reset test then counted 0 unknowns.
+
+Two line latches merged in synthesis
+------------------------------------
+
+- Seen: the first flow run of the one-latch loop had a buf_6 between a latch
+  and lines 14 and 13, and 1.25 ns from OUTN to a line at ss_n40C_1v60.
+- Cause: the *a* half and the other side's *b* half take the same comparator
+  output through latches with the same enable. Yosys merged them, so one
+  latch drove two ports and the copy register, and the resizer buffered it.
+- Fix: each line has a latch of its own, instantiated as a kit cell in
+  synthesis, so none can be merged.
+
+Buffers on the line ports
+-------------------------
+
+- Seen: with a latch for each line the flow still put a buf_6 on lines 14,
+  13 and others.
+- Cause: ABC buffered the latch outputs that drive ports, and timing-driven
+  placement buffered them again after the floorplan removed its own buffers.
+- Fix: REMOVE_ABC_BUFFERS, no timing-driven placement, and setup repair
+  limited to unbuffering, sizing and swapping. DONT_BUFFER_PORTS keeps port
+  buffers off.
+
+CLKC's latency traced through its gate's enable
+-----------------------------------------------
+
+- Seen: with the decision stated as an input delay against the CLKC port by
+  ``-reference_pin``, the flow put CLKC 3.4 ns after CLK, through the D to Q
+  arc of the clock gate's enable latch, and the loop missed by 1.5 ns.
+- Cause: a generated clock with ``-divide_by 1`` behind a gate takes the
+  enable's register path as clock latency, as signoff's notes on closing
+  warn.
+- Fix: CLKC is a ``-combinational`` generated clock at the port, with no
+  reference pin. Its latency is then the tree and the gate's AND, 1.19 ns at
+  ss_n40C_1v60.
+
+Clock gate enable behind a 28-load register
+-------------------------------------------
+
+- Seen: setup at ss_n40C_1v60 missed by 0.54 ns at the D of the CLKC gate's
+  enable latch.
+- Cause: CONV drove the gate and the 28 line latch resets, and its flip-flop
+  took 1.44 ns into that load before a buffer.
+- Fix: the line latches clear from a register of their own, and CONV drives
+  only the gate and the decision logic.

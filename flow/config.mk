@@ -21,14 +21,22 @@ export HOLD_SLACK_MARGIN = 0.05
 # CLOCK TREE
 # Only CLK gets a tree. OUTP and OUTN are data on the bit latches, and a tree
 # on them would only add delay ahead of the lines.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
+# About 50 sinks need no clkbuf_16, which the tree builder takes for every
+# level by default and which spent most of the controller's power.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
 
-# TIMING REPAIR
-# The comparator-to-line paths cannot close at the slow corner. Buffering
-# moves then stacked chains of up to twenty buffers on the latch outputs for
-# no gain, and repair over every violating endpoint took most of the run.
-export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone
-export TNS_END_PERCENT = 5
+# PORTS
+# The loop from OUTP and OUTN to a line is one latch. A port buffer or a hold
+# delay cell on it would only add delay, and the hold is met by the structure.
+export DONT_BUFFER_PORTS = 1
+
+# Synthesis and timing-driven placement put buffers on the latch outputs at
+# the line ports. They are removed at the floorplan, and setup repair may
+# only resize or swap, so no buffer joins the loop later.
+export REMOVE_ABC_BUFFERS = 1
+export GPL_TIMING_DRIVEN = 0
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap
 
 # RUN
 export NUM_CORES = 1

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 
 # TIMING OF ONE CORNER
-# openroad runs this same file with FLOW_RESULTS, FLOW_LIBERTY and FLOW_SDC set,
-# and it prints its figures as "figure NAME VALUE".
+# openroad runs this same file with FLOW_RESULTS, FLOW_LIBERTY, FLOW_SDC and
+# FLOW_CORNER set, and it prints its figures as "figure NAME VALUE".
 if {[namespace exists ::ord]} {
     read_liberty $env(FLOW_LIBERTY)
     read_db [file join $env(FLOW_RESULTS) 6_final.odb]
@@ -10,23 +10,160 @@ if {[namespace exists ::ord]} {
     read_spef [file join $env(FLOW_RESULTS) 6_final.spef]
     set_propagated_clock [all_clocks]
 
-    puts "figure setup [sta::worst_slack -max]"
+    # POWER
+    if {[info exists env(FLOW_ACTIVITY)]} {
+        read_vcd -scope $env(FLOW_SCOPE) $env(FLOW_ACTIVITY)
+        with_output_to_variable text { report_activity_annotation }
+        puts $text
+        if {![regexp -line {^\s*vcd\s+(\d+)} $text -> annotated]} {
+            set annotated 0
+        }
+        puts "figure annotated $annotated of [llength [get_pins -hierarchical *]]"
+        with_output_to_variable text { report_power }
+        puts $text
+        if {[regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $text -> total]} {
+            puts "figure power $total"
+        }
+        exit
+    }
+
+    set half [expr {[get_property [get_clocks clk] period] / 2.0}]
+
+    # Arrival at an object for one clock edge and one transition, the latest
+    # of the object's pins, from report_arrival's "(clk ^) r min:max f min:max".
+    # A clock pin takes the earliest, which is the tree's own path, since a
+    # latch gate also sees CONV's register through its enable gate.
+    proc arrival {objects clock edge transition {bound max}} {
+        set latest {}
+        foreach object $objects {
+            # with_output_to_variable runs its body in another namespace
+            set ::arrival_object $object
+            with_output_to_variable text { report_arrival -digits 5 $::arrival_object }
+            set found 0
+            foreach row [split $text \n] {
+                if {[regexp {^\((\S+) ([v^])\) r (\S+):(\S+) f (\S+):(\S+)} $row -> name sign \
+                        rise_min rise_max fall_min fall_max]
+                        && $name eq $clock && $sign eq [expr {$edge eq "rise" ? "^" : "v"}]} {
+                    set value [set ${transition}_$bound]
+                    if {![string is double -strict $value]} {
+                        error "no $transition arrival at [get_full_name $object] from $clock $edge"
+                    }
+                    if {$latest eq "" || $value > $latest} {
+                        set latest $value
+                    }
+                    set found 1
+                }
+            }
+            if {!$found} {
+                error "no arrival at [get_full_name $object] from $clock $edge"
+            }
+        }
+        return $latest
+    }
+
+    proc mean {values} {
+        return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    }
+
+    # Line ports and the comparator output each one takes
+    set line_sources {}
+    for {set line 1} {$line <= 14} {incr line} {
+        set same [expr {$line <= 2 || $line % 2 == 0}]
+        dict set line_sources "dp\[$line\]" [expr {$same ? "outp" : "outn"}]
+        dict set line_sources "dn\[$line\]" [expr {$same ? "outn" : "outp"}]
+    }
+
+    # SETUP AND HOLD
+    # A latch that borrows time shows zero slack at its D by definition, so
+    # its path is judged where it ends. A latch D with negative slack, which
+    # asked for more than the largest borrow, still counts.
+    with_output_to_variable text {
+        report_checks -path_delay max -group_path_count 100000 -endpoint_path_count 1 -format end -digits 4
+    }
+    set setup {}
+    set rows 0
+    foreach row [split $text \n] {
+        if {![regexp {^(\S+) \((\S+)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)} $row -> endpoint cell \
+                required actual slack]} {
+            continue
+        }
+        incr rows
+        if {[string match */D $endpoint] && [string match *__dl* $cell] && $slack >= 0} {
+            continue
+        }
+        if {$setup eq "" || $slack < $setup} {
+            set setup $slack
+        }
+    }
+    if {$rows == 0 || $setup eq ""} {
+        error "no setup endpoint in report_checks"
+    }
+    puts "figure setup $setup"
     puts "figure hold [sta::worst_slack -min]"
 
-    # The bit latches split the path from OUTP and OUTN to a line, so the delay
-    # is the latest line arrival less the pin arrival on the worst path from them.
-    with_output_to_variable text {
-        report_checks -to [get_ports {dp[*] dn[*]}] -format full_clock_expanded -digits 4
+    # LOOP
+    # From OUTP or OUTN at the line's latch to the line port. The latch passes
+    # the decision on as time borrowed from CLK's rise, so the line's arrival
+    # is read against that edge. The comparator's buf_4 into the routed input
+    # net comes before it, and the benches carry that net as a load.
+    set latches [dict create]
+    dict for {line source} $line_sources {
+        set driver [get_pins -of_objects [get_nets $line] -filter "direction == output"]
+        dict set latches $line [get_full_name [get_cells -of_objects $driver]]
     }
-    with_output_to_variable decision {
-        report_checks -from [get_ports {outp outn}] -format full_clock_expanded -digits 4
+
+    proc line_delay {line latch transition} {
+        return [expr {[arrival [get_ports $line] clk rise $transition]
+                      - [arrival [get_pins $latch/D] clkc rise $transition]}]
     }
-    if {[regexp {([-0-9.]+) [v^] out[pn] \(in\)} $decision -> pin]
-            && [regexp {([-0-9.]+)\s+data arrival time} $text -> arrival]} {
-        puts "figure comp_to_line [expr {$arrival - $pin}]"
+
+    set worst 0
+    dict for {line latch} $latches {
+        foreach transition {rise fall} {
+            set worst [expr {max($worst, [line_delay $line $latch $transition])}]
+        }
     }
-    puts $decision
-    puts $text
+    puts "figure comp_to_line $worst"
+
+    # DELAYS FOR THE BENCHES
+    # Without the derate, since the benches want the corner's own delays. Each
+    # group counts from the clock pins of the line latches, which the tree
+    # reaches tree_rise after CLK rises and tree_fall after it falls.
+    unset_timing_derate
+    set gates [lmap latch [dict values $latches] {get_pins $latch/GATE}]
+    set tree_rise [mean [lmap gate $gates {arrival $gate clk rise rise min}]]
+    set tree_fall [expr {[mean [lmap gate $gates {arrival $gate clk fall fall min}]] - $half}]
+    set delays [dict create tree_rise $tree_rise tree_fall $tree_fall]
+    foreach transition {rise fall} {
+        set line 0
+        dict for {port latch} $latches {
+            set line [expr {max($line, [line_delay $port $latch $transition])}]
+        }
+        dict set delays line_$transition $line
+        dict set delays clkc_$transition [expr {$transition eq "rise"
+            ? [arrival [get_ports clkc] clkc rise rise] - $tree_rise
+            : [arrival [get_ports clkc] clkc fall fall] - $half - $tree_fall}]
+        dict set delays sample_$transition \
+            [expr {[arrival [get_ports sample] clk fall $transition] - $half - $tree_fall}]
+        dict set delays code_$transition \
+            [expr {[arrival [get_ports {code[*]}] clk fall $transition] - $half - $tree_fall}]
+        dict set delays done_$transition [expr {[arrival [get_ports done] clk rise $transition] - $tree_rise}]
+    }
+    dict for {name value} $delays {
+        puts "figure delay_$name $value"
+    }
+
+    # The routed input net of each comparator output, pins and wire, in pF
+    set load 0
+    foreach port {outp outn} {
+        set ::net_port $port
+        with_output_to_variable text { report_net -digits 5 $::net_port }
+        if {![regexp -line {^\s*Total capacitance: (\S+)-(\S+)} $text -> low high]} {
+            error "no total capacitance in report_net $port"
+        }
+        set load [expr {max($load, $high)}]
+    }
+    puts "figure delay_input_load $load"
     exit
 }
 
@@ -60,7 +197,7 @@ set work [file join $out orfs]
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)]} {fail "$name is not set"}
 }
-file delete -force $work
+file delete -force $work [file join $out delays.txt]
 file mkdir $work
 cd $work
 
@@ -86,11 +223,18 @@ if {![regexp {"detailedroute__route__drc_errors"\s*:\s*(\d+)} $route -> violatio
 }
 
 # TIMING
-# Each corner is timed alone, with its own Liberty only.
+# Each corner is timed alone, with its own Liberty only. Slack is judged at
+# the slow and fast corners, and the typical one only gives the benches their
+# delays at tt.
+source [file join $root scripts ctrl_delays.tcl]
+set liberty_folder [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set setup {}
 set hold {}
-foreach corner {slow fast} {
-    if {[catch {exec {*}$make -s print-[string toupper $corner]_LIB_FILES} printed]
+set delays [dict create]
+foreach corner {slow typ fast} {
+    if {$corner eq "typ"} {
+        set liberty [file join $liberty_folder sky130_fd_sc_hd__tt_025C_1v80.lib]
+    } elseif {[catch {exec {*}$make -s print-[string toupper $corner]_LIB_FILES} printed]
             || ![regexp -line {^[A-Z]+_LIB_FILES: (\S+\.lib)\s*$} $printed -> liberty]} {
         fail "no Liberty for the $corner corner: $printed"
     }
@@ -102,40 +246,76 @@ foreach corner {slow fast} {
         fail "timing at the $corner corner failed, last lines of $timing_log:\n[last_lines $timing_log 20]"
     }
     set text [read_text $timing_log]
-    foreach name {setup hold} {
-        # No path at all gives a huge slack, which is no figure
-        if {![regexp "figure $name (\\S+)" $text -> value] || ![string is double -strict $value]
-                || abs($value) > 1e3} {
-            fail "no $name slack at the $corner corner in $timing_log"
+    if {$corner ne "typ"} {
+        foreach name {setup hold} {
+            # No path at all gives a huge slack, which is no figure
+            if {![regexp "figure $name (\\S+)" $text -> value] || ![string is double -strict $value]
+                    || abs($value) > 1e3} {
+                fail "no $name slack at the $corner corner in $timing_log"
+            }
+            lappend $name $value
         }
-        lappend $name $value
     }
     if {$corner eq "slow"} {
         if {![regexp {figure comp_to_line (\S+)} $text -> line] || ![string is double -strict $line]} {
             fail "no comparator-to-line path at the slow corner in $timing_log"
         }
     }
+    foreach name $ctrl_delays::groups {
+        if {![regexp "figure delay_$name (\\S+)" $text -> value] || ![string is double -strict $value]
+                || $value < 0 || $value > 5} {
+            fail "no $name delay at the $corner corner in $timing_log"
+        }
+        dict set delays ${corner}_$name $value
+    }
+    if {$corner eq "slow"} {
+        if {![regexp {figure delay_input_load (\S+)} $text -> value] || ![string is double -strict $value]
+                || $value <= 0 || $value > 1} {
+            fail "no input net load in $timing_log"
+        }
+        dict set delays [ctrl_delays::load_name] $value
+    }
+}
+
+# The committed include must be the one this run gives
+set figures [file join $out delays.txt]
+ctrl_delays::write_figures $figures $delays
+if {[catch {ctrl_delays::read_include [file join $root benches ctrl_delays.spice]} committed]} {
+    fail $committed
+}
+set drift 0
+dict for {name value} $delays {
+    if {![dict exists $committed $name]} {
+        fail "benches/ctrl_delays.spice has no $name"
+    }
+    set difference [expr {abs($value - [dict get $committed $name]) * 1e3}]
+    if {$name ne [ctrl_delays::load_name]} {
+        set drift [expr {max($drift, $difference)}]
+    } elseif {$difference > 0.05} {
+        fail "benches/ctrl_delays.spice has an input load [dict get $committed $name] pF where this run gives $value pF: run make ctrl-delays"
+    }
 }
 
 # POWER
-# From the flow's report at the fast corner, the higher of the two. The
-# activity is OpenSTA's default: CLK at its own rate and every input,
-# OUTP and OUTN too, changing in a tenth of the cycles, propagated through
-# the logic.
-set power {}
-set corner {}
-set in_power 0
-foreach row [split [read_text [file join $reports 6_finish.rpt]] \n] {
-    if {[string match "*report_power*" $row]} {
-        set in_power 1
-    } elseif {$in_power && [regexp {^Corner: (\S+)} $row -> corner]} {
-        continue
-    } elseif {$in_power && $corner eq "fast" && [regexp {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $row -> power]} {
-        break
-    }
+# At the typical corner, with the activity of the controller's testbench
+# rather than the tool's default rates
+set activity [file join $out activity.vcd]
+if {[catch {exec tclsh [file join $root scripts logic_bench.tcl] --activity $activity >& [file join $out logic.log]}]} {
+    fail "the testbench run for the activity failed, last lines of [file join $out logic.log]:\n[last_lines [file join $out logic.log] 20]"
 }
-if {![string is double -strict $power] || $power <= 0} {
-    fail "no fast-corner power in 6_finish.rpt"
+set env(FLOW_LIBERTY) [file join $liberty_folder sky130_fd_sc_hd__tt_025C_1v80.lib]
+set env(FLOW_ACTIVITY) $activity
+set env(FLOW_SCOPE) logic_bench/u_ctrl
+set power_log [file join $work power_typ.log]
+if {[catch {exec openroad -no_init -no_splash -exit $script >& $power_log}]} {
+    fail "power at the typical corner failed, last lines of $power_log:\n[last_lines $power_log 20]"
+}
+set text [read_text $power_log]
+if {![regexp {figure power (\S+)} $text -> power] || ![string is double -strict $power] || $power <= 0} {
+    fail "no typical-corner power in $power_log"
+}
+if {![regexp {figure annotated (\d+) of (\d+)} $text -> annotated pins] || $annotated == 0} {
+    fail "no activity was annotated from $activity (see $power_log)"
 }
 
 # FIGURES
@@ -143,4 +323,7 @@ puts [format "setup_slack_ns = %.3f" [tcl::mathfunc::min {*}$setup]]
 puts [format "hold_slack_ns = %.3f" [tcl::mathfunc::min {*}$hold]]
 puts "route_violations = $violations"
 puts [format "comp_to_line_ns = %.3f" $line]
-puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+puts [format "logic_power_uw = %.2f" [expr {$power * 1e6}]]
+puts [format "activity_pins = %d" $annotated]
+puts [format "delay_drift_ps = %.2f" $drift]
+puts [read_text $figures]

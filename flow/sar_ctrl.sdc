@@ -1,21 +1,49 @@
-# CLOCK
+# CLOCKS
 create_clock -name clk -period 4.1667 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]  ;# the harness's CLK buffer
 
-# COMPARATOR OUTPUTS
-# OUTP and OUTN are data on the bit latches, which are open while CLK is high
-# and close as it falls. A decision arrives in the high phase that launched
-# it, and the latch's closing edge checks the return to zero. The buf_4 after
-# the comparator is their driving cell, which OpenSTA times at the routed load.
-#   max 0.92 ns after the rise: 0.66 decision at ss_cold (comp_speed t_decide_ns) and 0.26 and2_4 CLK to CLKC
-#   min 0.27 ns after the fall: 0.08 and2_4 CLK to CLKC at ff_n40C_1v95 and 0.19 return to zero at ff_cold (comp_speed t_reset_ns)
-# The and2_4 figures are its rising delay at ss_n40C_1v60 and ff_n40C_1v95, from OpenSTA
-# report_checks -unconstrained on the cell alone, driven by a clkbuf_4 and loaded with the
-# comparator's 9.4 fF (comp_speed clkc_load_ff at ss_cold). The hold takes the
-# rising figure at ff_n40C_1v95 because it is below the 0.09 ns falling one.
-set_input_delay -clock clk -max 0.92 [get_ports {outp outn}]
-set_input_delay -clock clk -clock_fall -min -add_delay 0.27 [get_ports {outp outn}]
+# CLKC leaves the controller's clock gate for the comparator. As a generated
+# clock at the port it carries the tree and the gate, so the decision and the
+# line settling below are timed against the clock the comparator really sees.
+create_generated_clock -name clkc -source [get_ports clk] -combinational [get_ports clkc]
+set_load 0.0094 [get_ports clkc]  ;# comparator clock input, comp_speed clkc_load_ff at ss_cold
+
+# THE DECISION LOOP
+# OUTP and OUTN are D of the line latches, which are open while CLK is high
+# in their own decision. The decision arrives 0.66 ns after CLKC rises
+# (comp_speed t_decide_ns at ss_cold), ahead of the buf_4 that is their
+# driving cell, and returns to zero at least 0.19 ns after CLKC falls
+# (comp_speed t_reset_ns at ff_cold). The latch closes on the same CLK fall
+# through the same tree, so that hold needs no delay.
+set_input_delay -clock clkc -max 0.66 [get_ports {outp outn}]
+set_input_delay -clock clkc -clock_fall -min -add_delay 0.19 \
+  [get_ports {outp outn}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {outp outn}]
+
+# A line must be at its kit buffer early enough for the DAC to settle before
+# the next CLKC rise: 0.56 ns of buf_16 into the line 14 driver (rising,
+# ss_n40C_1v60, 286 fF from drv_step cin_ff_14 at ss_cold) and 1.05 ns from
+# the driver input to 1/4 LSB (drv_step settle_ns at ss_cold, cap high).
+# A line changes only after its own decision, so it has no hold requirement.
+set_output_delay -clock clkc -max 1.61 [get_ports {dp[*] dn[*]}]
+set_output_delay -clock clkc -min 0 [get_ports {dp[*] dn[*]}]
+
+# Input capacitance of the kit cell on each line (ss_n40C_1v60)
+set_load 0.0083 [get_ports {dp[14] dn[14]}]                              ;# buf_12
+set_load 0.0063 [get_ports {dp[13] dn[13] dp[12] dn[12]}]                ;# bufinv_16, buf_8
+set_load 0.0022 [get_ports {dp[11] dn[11] dp[10] dn[10] dp[9] dn[9]}]    ;# bufinv_8, buf_4
+set_load 0.0041 [get_ports {dp[7] dn[7]}]                                ;# inv_2
+set_load 0.0016 [get_ports {dp[8] dn[8]}]                                ;# buf_2
+set_load 0.0021 [get_ports {dp[6] dn[6] dp[5] dn[5] dp[4] dn[4]}]        ;# buf_1, inv_1
+set_load 0.0021 [get_ports {dp[3] dn[3] dp[2] dn[2] dp[1] dn[1]}]        ;# inv_1, buf_1
+
+# SAMPLE
+# SAMPLE falls half a cycle before the first CLKC rise of a conversion, and
+# the switch's gate must be down 0.3 ns before it: 0.2 ns of buf_2 into the
+# switch (OpenSTA report_dcalc at ss_n40C_1v60, bootsw_dc sample_load_ff) and
+# the 0.3 ns lead.
+set_output_delay -clock clkc 0.5 [get_ports sample]
+set_load 0.0056 [get_ports sample]  ;# buf_2 and inv_2
 
 # RESET
 # RST_N is asynchronous. The first edge after its release changes only
@@ -23,58 +51,21 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {outp outn}]
 # that leaves reset an edge late changes nothing.
 set_false_path -from [get_ports rst_n]
 
-# DAC LINES
-# A line must reach its buffer in time for the DAC to settle before the next
-# CLKC rise: 1.05 ns settling from the driver input at ss_cold with cap high
-# (drv_step, drivers of 200 um pull-ups for line 14, decap of 10 plates) and
-# 0.56 ns of buf_16 into the line 14 driver (rising, ss_n40C_1v60, 286 fF from
-# drv_step cin_ff_14, 50 ps input edge). That rise follows the CLK rise by the
-# and2_4's 0.26 ns, the delay that also sits in the decision's input delay,
-# so the line has 1.61 - 0.26 ns before the next CLK rise.
-# A line changes only after its own decision, so it has no hold requirement.
-set_output_delay -clock clk -max 1.35 [get_ports {dp[*] dn[*]}]
-set_output_delay -clock clk -min 0 [get_ports {dp[*] dn[*]}]
-
-# The lines clear on the falling edge that ends a conversion, as SAMPLE rises,
-# and the DAC then tracks for three cycles.
-set_multicycle_path -setup 3 -fall_from [get_clocks clk] -to [get_ports {dp[*] dn[*]}]
-set_multicycle_path -hold 2 -fall_from [get_clocks clk] -to [get_ports {dp[*] dn[*]}]
-
-# Input capacitance of the kit buffer on each line (ss_n40C_1v60)
-set_load 0.0130 [get_ports {dp[14] dp[13] dn[14] dn[13]}]  ;# buf_16
-set_load 0.0067 [get_ports {dp[12] dp[11] dn[12] dn[11]}]  ;# buf_8
-set_load 0.0024 [get_ports {dp[10] dp[9] dn[10] dn[9]}]    ;# buf_4
-set_load 0.0016 [get_ports {dp[8] dp[7] dn[8] dn[7]}]      ;# buf_2
-set_load 0.0020 [get_ports {dp[6] dp[5] dp[4] dp[3] dp[2] dp[1]}]  ;# buf_1
-set_load 0.0020 [get_ports {dn[6] dn[5] dn[4] dn[3] dn[2] dn[1]}]  ;# buf_1
-
-# SAMPLE AND CONV
-# SAMPLE falls half a cycle before the first CLKC rise of a conversion. The
-# last 0.5 ns of that half cycle are set aside for buf_2 and the switch to
-# turn off, an allocation that no bench measures yet.
-set_output_delay -clock clk 0.5 [get_ports sample]
-set_load 0.0059 [get_ports sample]  ;# buf_2 and inv_2
-
-# CONV must settle at the and2_4 before CLK rises and must not change before
-# CLK has fallen there, or CLKC gets a runt pulse.
-set_output_delay -clock clk -max 0 [get_ports conv]
-set_output_delay -clock clk -clock_fall -min -add_delay 0 [get_ports conv]
-set_load 0.0024 [get_ports conv]  ;# and2_4
-
 # RESULT
-# Decisions 1 to 8 are made at least one and a half cycles before CODE loads.
-# Only decision 9, whose latches drive no line, has the half cycle.
-set line_latches [get_fanin -to [get_ports {dp[*] dn[*]}] -only_cells -startpoints_only]
-set early_latches [lmap latch [all_registers -level_sensitive] {
-  if {$latch ni $line_latches} continue
-  set latch
-}]
-set_multicycle_path -setup 2 -from $early_latches -to [all_registers -edge_triggered]
-set_multicycle_path -hold 1 -from $early_latches -to [all_registers -edge_triggered]
+# Decision 9's pair closes at SAMPLE's rise and the code loads from it at
+# the next falling edge, a whole cycle later. The code register's clock is
+# gated to that edge, which STA cannot see.
+set last_pair [get_cells {u_high_last.u_latch u_low_last.u_latch}]
+set_multicycle_path -setup 2 -from $last_pair -to [all_registers -edge_triggered]
+set_multicycle_path -hold 1 -from $last_pair -to [all_registers -edge_triggered]
 
 # The reader of CODE and DONE is not designed yet. It is clocked from CLK
-# through a tree of its own, whose delay is left for its setup.
+# through a tree of its own, whose delay is left for its setup. CODE loads
+# half a cycle before DONE rises and holds for the whole next conversion, and
+# the reader takes it at the edge where it first sees DONE high.
 set_output_delay -clock clk 0 [get_ports {code[*] done}]
+set_multicycle_path -setup 2 -to [get_ports {code[*]}]
+set_multicycle_path -hold 1 -to [get_ports {code[*]}]
 set_load 0.0020 [get_ports {code[*] done}]  ;# buf_1
 
 # DERATE

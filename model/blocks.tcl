@@ -4,12 +4,6 @@ namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cycle 4.1667e-9
     variable decide_grid {0.1e-9 0.25e-9 0.4e-9 0.55e-9 0.7e-9 0.85e-9 1.0e-9}
-    variable kit_names {
-        sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__buf_8
-        sky130_fd_sc_hd__buf_16
-        sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__and2_4
-        sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
-    }
 }
 
 # RECORDS
@@ -316,22 +310,66 @@ proc blocks::hold_samples {rows supply delay count} {
     return $samples
 }
 
-# Least-squares fit of the held error on {1, v, v^2, v^3, s, v s, v^2 s},
-# with v the ideal differential input (V) and s its slope (V/ns)
-proc blocks::sampler_fit {samples frequency amplitude phase} {
-    if {[llength $samples] < 10} {
-        error "[llength $samples] hold instants are too few for a 7-term fit"
+# Ideal input, slope (V/ns) and curvature (V/ns^2) at each hold instant:
+# the DC levels first, then a sine that starts at a given time. Each input is
+# checked against the recorded source difference (column 3), which the
+# record's 1 ns step resolves to about a millivolt.
+proc blocks::sampler_points {samples rows levels frequency amplitude phase start} {
+    if {[llength $samples] <= [llength $levels]} {
+        error "[llength $samples] hold instants leave none for the sine after [llength $levels] DC levels"
     }
     set omega [expr {2 * acos(-1) * $frequency}]
     set phase [expr {$phase * acos(-1) / 180.0}]
-    set matrix {}
-    set errors {}
+    set points {}
+    set index 0
     foreach sample $samples {
         lassign $sample instant held
-        set angle [expr {$omega * $instant + $phase}]
-        set v [expr {2 * $amplitude * sin($angle)}]
-        set s [expr {2 * $amplitude * $omega * cos($angle) * 1e-9}]
-        lappend matrix [list 1.0 $v [expr {$v * $v}] [expr {$v * $v * $v}] $s [expr {$v * $s}] [expr {$v * $v * $s}]]
+        if {$index < [llength $levels]} {
+            set v [lindex $levels $index]
+            set s 0.0
+            set c 0.0
+        } else {
+            if {$instant <= $start} {
+                error [format "the sine starts at %.3f ns, after the hold at %.3f ns" \
+                    [expr {$start * 1e9}] [expr {$instant * 1e9}]]
+            }
+            set angle [expr {$omega * ($instant - $start) + $phase}]
+            set v [expr {2 * $amplitude * sin($angle)}]
+            set s [expr {2 * $amplitude * $omega * cos($angle) * 1e-9}]
+            set c [expr {-2 * $amplitude * $omega * $omega * sin($angle) * 1e-18}]
+        }
+        set source [value_at $rows 3 $instant]
+        if {abs($source - $v) > 5e-3} {
+            error [format "the source is %.3f mV at the hold at %.3f ns, where %.3f mV was expected" \
+                [expr {$source * 1e3}] [expr {$instant * 1e9}] [expr {$v * 1e3}]]
+        }
+        lappend points [list $v $s $c $held]
+        incr index
+    }
+    return $points
+}
+
+# Least-squares fit of the held error on {1, v, v^2, v^3, s, v s, v^2 s, c},
+# with v the ideal differential input (V), s its slope (V/ns) and c its
+# curvature (V/ns^2). Over one sine c is v times a constant, so DC points are
+# needed to tell the static gain from the tracking's loss of amplitude.
+proc blocks::sampler_fit {points} {
+    set still 0
+    foreach point $points {
+        lassign $point v s c
+        if {$s == 0 && $c == 0} {
+            incr still
+        }
+    }
+    set moving [expr {[llength $points] - $still}]
+    if {$still < 4 || $moving < 8} {
+        error "$still DC and $moving sine hold instants are too few for an 8-term fit (at least 4 and 8)"
+    }
+    set matrix {}
+    set errors {}
+    foreach point $points {
+        lassign $point v s c held
+        lappend matrix [list 1.0 $v [expr {$v * $v}] [expr {$v * $v * $v}] $s [expr {$v * $s}] [expr {$v * $v * $s}] $c]
         lappend errors [expr {$held - $v}]
     }
     set coefficients [math::linearalgebra::leastSquaresSVD $matrix $errors]
@@ -510,17 +548,25 @@ proc blocks::header_parameters {header} {
     return $values
 }
 
-# The header holds models only, so the kit cells that the decks use are
-# copied from the kit's library
-proc blocks::kit_cells {path} {
+# The header holds models only, so the kit cells that the given files name
+# are copied from the kit's library
+proc blocks::kit_cells {path sources} {
     global env
-    variable kit_names
+    set names {}
+    foreach source $sources {
+        set channel [open $source r]
+        lappend names {*}[regexp -all -inline {\msky130_fd_sc_hd__\w+} [read $channel]]
+        close $channel
+    }
+    if {[llength $names] == 0} {
+        error "no kit cell is named in [join $sources {, }]"
+    }
     set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set channel [open $library r]
     set text [read $channel]
     close $channel
     set output [open $path w]
-    foreach name $kit_names {
+    foreach name [lsort -unique $names] {
         if {![regexp -lineanchor -indices "^\\.subckt $name .*?^\\.ends\[^\n\]*" $text span]} {
             close $output
             error "no subcircuit $name in $library"
@@ -578,14 +624,15 @@ proc block_params {header netlist folder t_logic} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $channel
-    set kit [file join $folder block_kit_cells.spice]
-    blocks::kit_cells $kit
     set bodies [file join $blocks::root benches model]
+    set analog [file join $blocks::root spice sar9_analog.spice]
+    set kit [file join $folder block_kit_cells.spice]
+    blocks::kit_cells $kit [list $analog {*}[lmap name {comp dac_steps sampler} {file join $bodies $name.sp}]]
     set cells [list [file normalize $header] [file normalize $netlist]]
     blocks::wrap $folder block_comp "sar9 block run: comparator offset, noise and decision time" \
         [list {*}$cells $kit [file join $bodies comp.sp]]
     blocks::wrap $folder block_dac_steps "sar9 block run: DAC line steps and top capacitance" \
-        [list {*}$cells [file join $blocks::root spice sar9_analog.spice] $kit [file join $bodies dac_steps.sp]]
+        [list {*}$cells $analog $kit [file join $bodies dac_steps.sp]]
     blocks::wrap $folder block_sampler "sar9 block run: sampler held voltage against input and slope" \
         [list {*}$cells $kit [file join $bodies sampler.sp]]
 
@@ -638,16 +685,23 @@ proc block_params {header netlist folder t_logic} {
         }
     }
     dict set result decide_grid_s $grid
+    dict set result t_logic_s $t_logic
     dict set result ct_p_f [blocks::top_capacitance $ac_frequency $top_p_real $top_p_imag]
     dict set result ct_n_f [blocks::top_capacitance $ac_frequency $top_n_real $top_n_imag]
 
     # SAMPLER
     set text [blocks::simulate $folder block_sampler sampler.txt]
-    set figures [blocks::log_figures $text {fin amplitude phase samples hold_delay}]
-    set rows [blocks::read_record [file join $folder sampler.txt] {time sample_in held} 100]
+    set figures [blocks::log_figures $text {levels samples hold_delay dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7
+        fin amplitude phase sine_start}]
+    if {[dict get $figures levels] != 8} {
+        error "the sampler deck holds [dict get $figures levels] DC levels, and its log prints 8"
+    }
+    set rows [blocks::read_record [file join $folder sampler.txt] {time sample_in held source} 100]
     set samples [blocks::hold_samples $rows $supply [dict get $figures hold_delay] [dict get $figures samples]]
-    lassign [blocks::sampler_fit $samples [dict get $figures fin] [dict get $figures amplitude] \
-        [dict get $figures phase]] coefficients residual
+    set levels [lmap index {0 1 2 3 4 5 6 7} {dict get $figures dc$index}]
+    set points [blocks::sampler_points $samples $rows $levels [dict get $figures fin] \
+        [dict get $figures amplitude] [dict get $figures phase] [dict get $figures sine_start]]
+    lassign [blocks::sampler_fit $points] coefficients residual
     dict set result sampler_coefficients $coefficients
     dict set result sampler_residual_v $residual
     return $result

@@ -12,16 +12,13 @@ module logic_bench;
   localparam int  SHOWN_FAILURES     = 10;
   localparam int  STALL_CYCLES       = 40;
 
-  // Sampling state of the drivers, with the a halves and lines 2, 1 and 0 low and the b halves high
-  localparam logic [14:0] SAMPLING_LINES = 15'b010_1010_1010_1000;
-
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   real         level = 0.0;
-  logic        sample, conv, decided_p, decided_n, done;
+  logic        sample, clkc, decided_p, decided_n, done;
   logic        outp = 1'b0;
   logic        outn = 1'b0;
-  logic [14:0] dp, dn;
+  logic [14:1] dp, dn;
   logic [8:0]  code;
 
   sar_ctrl u_ctrl (
@@ -30,7 +27,7 @@ module logic_bench;
     .outp   (outp),
     .outn   (outn),
     .sample (sample),
-    .conv   (conv),
+    .clkc   (clkc),
     .dp     (dp),
     .dn     (dn),
     .code   (code),
@@ -38,9 +35,8 @@ module logic_bench;
   );
 
   sar9_front u_front (
-    .clk       (clk),
+    .clkc      (clkc),
     .sample    (sample),
-    .conv      (conv),
     .dp        (dp),
     .dn        (dn),
     .level     (level),
@@ -51,25 +47,35 @@ module logic_bench;
     .outn      (decided_n)
   );
 
-  always #(HALF_PERIOD) clk = ~clk;
+  // CLOCK
+  // The edge times are kept by the process that makes the edges, so every
+  // check triggered by an edge already sees its time.
+  real last_rise = -1.0;
+  real last_fall = -1.0;
 
-  // The ideal comparator returns to zero on the edge that moves the pointer.
-  // Its outputs reach the controller with a late fall, as a real one's do, so
-  // a latch that still loads after CLK falls takes the wrong decision.
+  always begin
+    #(HALF_PERIOD);
+    clk = ~clk;
+    if (clk)
+      last_rise = $realtime;
+    else
+      last_fall = $realtime;
+  end
+
+  // COMPARATOR
+  // The ideal comparator decides after CLKC rises. Its outputs return to zero
+  // RETURN after CLKC falls, as a real one's do, so a latch that still loads
+  // after CLK falls takes the wrong decision.
   always @(posedge decided_p)
     outp = 1'b1;
-
-  always @(negedge decided_p) begin
-    #(RETURN);
-    outp = decided_p;
-  end
 
   always @(posedge decided_n)
     outn = 1'b1;
 
-  always @(negedge decided_n) begin
+  always @(negedge clkc) begin
     #(RETURN);
-    outn = decided_n;
+    outp = 1'b0;
+    outn = 1'b0;
   end
 
   // REFERENCE
@@ -92,8 +98,8 @@ module logic_bench;
 
   // CONVERSION RECORDS
   // Slot 0 holds the conversion from the release of reset or the rise of SAMPLE
-  // to its code load, slot 1 the loaded one until DONE falls.
-  typedef enum {IDLE, HOLD, TRACK, DECIDE, LOADED, SHOWN} phase_t;
+  // to the end of its last decision, slot 1 the decided one until DONE falls.
+  typedef enum {IDLE, HOLD, TRACK, DECIDE, ENDED, LOADED, SHOWN} phase_t;
 
   typedef struct {
     phase_t     phase;
@@ -102,6 +108,7 @@ module logic_bench;
     real        released;
     real        track_start;
     real        track_end;
+    real        ended;
     real        loaded;
     real        shown;
     real        input_level;
@@ -121,10 +128,12 @@ module logic_bench;
   int  unresolved_seen = 0;
   int  messages = 0;
   bit  carried = 1'b0;            // a fault seen in reset, owed to the next conversion
-  real last_fall = -1.0;
+  bit  reported = 1'b0;           // checks still pending at $finish are dropped
   real code_changed = -1.0;
 
   function automatic void complain(input int which, input string text);
+    if (reported)
+      return;
     if (messages < SHOWN_FAILURES) begin
       if (slot[which].phase == IDLE)
         $display("failure: at %0.3f ns, %s", $realtime, text);
@@ -166,7 +175,7 @@ module logic_bench;
   always @(negedge rst_n) begin
     if (slot[FINISHED].phase == SHOWN)
       close_record(FINISHED, 1'b1);
-    else if (slot[FINISHED].phase == LOADED)
+    else if (slot[FINISHED].phase != IDLE)
       close_record(FINISHED, 1'b0);
     if (slot[CURRENT].phase != IDLE)
       close_record(CURRENT, 1'b0);
@@ -177,9 +186,10 @@ module logic_bench;
     slot[CURRENT].released = $realtime;
   end
 
-  // While reset is asserted, in the hold after it and while SAMPLE is high,
-  // the drivers must stay in their sampling state.
-  always @(clk or dp or dn or sample or rst_n) begin
+  // SAMPLING STATE
+  // In reset, in the hold after it and while SAMPLE is high every line must
+  // be 0, and CLKC must stay low outside the decisions.
+  always @(clk or dp or dn or sample or clkc or rst_n) begin
     #(SETTLE);
     if (!rst_n || slot[CURRENT].phase == HOLD) begin
       if (sample)
@@ -187,30 +197,28 @@ module logic_bench;
       if (done)
         complain(CURRENT, "DONE is high in reset or in the hold after it");
     end
-    if ((!rst_n || slot[CURRENT].phase == HOLD || sample)
-        && (dp !== SAMPLING_LINES || dn !== SAMPLING_LINES))
-      complain(CURRENT, $sformatf("drivers are not in their sampling state (DP %015b, DN %015b)", dp, dn));
+    if ((!rst_n || slot[CURRENT].phase == HOLD || sample) && (dp !== '0 || dn !== '0))
+      complain(CURRENT, $sformatf("lines are not in their sampling state (DP %014b, DN %014b)", dp, dn));
+    if (clkc !== 1'b0 && (!rst_n || slot[CURRENT].phase != DECIDE))
+      complain(CURRENT, "CLKC is high outside the decisions of a conversion");
   end
 
   // TRACK
-  always @(negedge clk)
-    last_fall = $realtime;
-
   always @(posedge sample) begin
     if (!clk && near($realtime, last_fall)) begin
       if (slot[CURRENT].phase == DECIDE) begin
         if (slot[CURRENT].decisions != 9)
-          complain(CURRENT, $sformatf("%0d decisions instead of 9", slot[CURRENT].decisions));
+          complain(CURRENT, $sformatf("%0d CLKC pulses instead of 9", slot[CURRENT].decisions));
         if (!near($realtime - slot[CURRENT].track_end, 9.0 * PERIOD))
-          complain(CURRENT, $sformatf("code loaded %0.3f ns after the track ended, not 9 cycles",
+          complain(CURRENT, $sformatf("SAMPLE rose %0.3f ns after the track ended, not 9 cycles",
                                       $realtime - slot[CURRENT].track_end));
         if (slot[FINISHED].phase != IDLE) begin
           complain(FINISHED, "DONE never rose for this conversion");
           close_record(FINISHED, 1'b1);
         end
-        slot[FINISHED]        = slot[CURRENT];
-        slot[FINISHED].phase  = LOADED;
-        slot[FINISHED].loaded = $realtime;
+        slot[FINISHED]       = slot[CURRENT];
+        slot[FINISHED].phase = ENDED;
+        slot[FINISHED].ended = $realtime;
         open_record(TRACK);
       end else if (slot[CURRENT].phase == HOLD) begin
         if ($realtime - slot[CURRENT].released < PERIOD - TOLERANCE)
@@ -251,39 +259,65 @@ module logic_bench;
   end
 
   // DECISIONS
-  // A decision is one CLKC pulse, and it is undecided when neither output rose
-  bit deciding = 1'b0;
-  bit resolved = 1'b0;
+  // A decision is one CLKC pulse, which must be a whole CLK high phase. It is
+  // undecided when neither output rose.
+  bit  deciding = 1'b0;
+  bit  resolved = 1'b0;
+  real clkc_rise = -1.0;
 
-  always @(posedge clk) begin
-    deciding = 1'b0;
-    if (conv && rst_n) begin
+  always @(posedge clkc) begin
+    clkc_rise = $realtime;
+    deciding  = 1'b0;
+    if (!clk || !near($realtime, last_rise))
+      complain(CURRENT, "CLKC rose away from a rising clock edge");
+    if (rst_n) begin
       if (slot[CURRENT].phase != DECIDE)
-        complain(CURRENT, "a decision outside a conversion");
+        complain(CURRENT, "a CLKC pulse outside a conversion");
       else begin
         slot[CURRENT].decisions++;
         if (slot[CURRENT].decisions == 1 && !near($realtime - slot[CURRENT].track_end, HALF_PERIOD))
-          complain(CURRENT, "the first decision does not follow the track by half a cycle");
+          complain(CURRENT, "the first CLKC pulse does not follow the track by half a cycle");
+        if (slot[CURRENT].decisions > 9)
+          complain(CURRENT, $sformatf("CLKC pulse %0d in one conversion", slot[CURRENT].decisions));
+        deciding = 1'b1;
+        resolved = 1'b0;
       end
-      deciding = 1'b1;
-      resolved = 1'b0;
     end
   end
 
   always @(posedge decided_p or posedge decided_n)
     resolved = 1'b1;
 
-  always @(negedge clk) begin
+  // A pulse that reset cuts short is no runt, since CLKC must be low in reset
+  always @(negedge clkc) begin
+    if (rst_n && (clk || !near($realtime, last_fall) || !near($realtime - clkc_rise, HALF_PERIOD)))
+      complain(CURRENT, $sformatf("CLKC pulse of %0.3f ns, not a whole CLK high phase",
+                                  $realtime - clkc_rise));
     if (deciding && rst_n && !resolved && slot[CURRENT].phase == DECIDE)
       slot[CURRENT].undecided++;
     deciding = 1'b0;
   end
 
   // CODE AND DONE
+  // CODE loads at the falling edge a cycle after SAMPLE rises and must not
+  // change at any other time out of reset. A code equal to the last one
+  // shows no load, so its value is judged at DONE's rise.
+  always @(negedge clk) begin
+    if (slot[FINISHED].phase == ENDED && near($realtime, slot[FINISHED].ended + PERIOD)) begin
+      slot[FINISHED].phase  = LOADED;
+      slot[FINISHED].loaded = $realtime;
+    end
+  end
+
   always @(code) begin
+    if (rst_n) begin
+      if (!(slot[FINISHED].phase inside {ENDED, LOADED}
+            && near($realtime, slot[FINISHED].ended + PERIOD)))
+        complain(FINISHED, "CODE changed away from the falling edge a cycle after SAMPLE rose");
+      if (done)
+        complain(FINISHED, "CODE changed while DONE was high");
+    end
     code_changed = $realtime;
-    if (done && rst_n)
-      complain(FINISHED, "CODE changed while DONE was high");
   end
 
   always @(posedge done) begin
@@ -331,6 +365,18 @@ module logic_bench;
       report();
     end
   end
+
+  // ACTIVITY
+  // Built in only for the controller's power run, which names the file
+`ifdef ACTIVITY
+  initial begin
+    string path;
+    if (!$value$plusargs("activity=%s", path))
+      $fatal(1, "logic_bench: built for activity without +activity=PATH");
+    $dumpfile(path);
+    $dumpvars(0, u_ctrl);
+  end
+`endif
 
   // STIMULUS
   // xorshift64*, so the inputs do not depend on the simulator's own generator
@@ -434,6 +480,8 @@ module logic_bench;
 
   // REPORT
   function automatic void report();
+    if (reported)
+      return;
     for (int which = 0; which < 2; which++)
       if (slot[which].phase != IDLE && slot[which].broken)
         close_record(which, 1'b0);
@@ -453,6 +501,7 @@ module logic_bench;
     end
     $display("failures = %0d", failures);
     $display("conversions = %0d", conversions);
+    reported = 1'b1;
     $finish;
   endfunction
 

@@ -6,7 +6,7 @@ module reset_test;
   localparam real HALF_PERIOD = 2.083333;
   localparam real QUARTER     = HALF_PERIOD / 2.0;
   localparam real SETTLE      = 0.001;    // ns, past the zero-delay updates of an edge
-  localparam real DECIDE      = 0.4;      // ns from CLK's rise to a comparator output
+  localparam real DECIDE      = 0.4;      // ns from CLKC's rise to a comparator output
   localparam int  SHOWN       = 10;
 
   // Every input is unknown until reset is asserted
@@ -14,8 +14,8 @@ module reset_test;
   logic        rst_n = 1'bx;
   logic        outp = 1'bx;
   logic        outn = 1'bx;
-  logic        sample, conv, done;
-  logic [14:0] dp, dn;
+  logic        sample, clkc, done;
+  logic [14:1] dp, dn;
   logic [8:0]  code;
 
   sar_ctrl u_ctrl (
@@ -24,7 +24,7 @@ module reset_test;
     .outp   (outp),
     .outn   (outn),
     .sample (sample),
-    .conv   (conv),
+    .clkc   (clkc),
     .dp     (dp),
     .dn     (dn),
     .code   (code),
@@ -32,22 +32,27 @@ module reset_test;
   );
 
   // COMPARATOR
-  // Return to zero while CLK is low. While CONV is high a decision follows
-  // each rise, and one in seven sets neither output.
+  // Outputs low while CLKC is low and unknown while CLKC is unknown. A
+  // decision follows each rise of CLKC, and one in seven sets neither output.
   int decisions = 0;
 
-  always @(clk) begin
-    if (clk === 1'b0) begin
+  always @(clkc) begin
+    if (clkc === 1'b0) begin
       outp = 1'b0;
       outn = 1'b0;
-    end else if (clk === 1'b1 && conv === 1'b1) begin
+    end else if (clkc !== 1'b1) begin
+      outp = 1'bx;
+      outn = 1'bx;
+    end else begin
       #(DECIDE);
-      case (decisions % 7)
-        0, 3, 5: outp = 1'b1;
-        1, 2, 6: outn = 1'b1;
-        default: ;
-      endcase
-      decisions++;
+      if (clkc === 1'b1) begin
+        case (decisions % 7)
+          0, 3, 5: outp = 1'b1;
+          1, 2, 6: outn = 1'b1;
+          default: ;
+        endcase
+        decisions++;
+      end
     end
   end
 
@@ -56,7 +61,7 @@ module reset_test;
   int shown = 0;
   int checks = 0;
 
-  function automatic int unknown_bits(input logic [14:0] value, input int width);
+  function automatic int unknown_bits(input logic [13:0] value, input int width);
     int count;
     count = 0;
     for (int k = 0; k < width; k++)
@@ -65,7 +70,7 @@ module reset_test;
     return count;
   endfunction
 
-  task automatic tally(input string name, input logic [14:0] value, input int width);
+  task automatic tally(input string name, input logic [13:0] value, input int width);
     int count;
     count = unknown_bits(value, width);
     if (count > 0 && shown < SHOWN) begin
@@ -76,12 +81,12 @@ module reset_test;
   endtask
 
   task automatic check_outputs();
-    tally("SAMPLE", {14'd0, sample}, 1);
-    tally("CONV", {14'd0, conv}, 1);
-    tally("DP", dp, 15);
-    tally("DN", dn, 15);
-    tally("CODE", {6'd0, code}, 9);
-    tally("DONE", {14'd0, done}, 1);
+    tally("SAMPLE", {13'd0, sample}, 1);
+    tally("CLKC", {13'd0, clkc}, 1);
+    tally("DP", dp, 14);
+    tally("DN", dn, 14);
+    tally("CODE", {5'd0, code}, 9);
+    tally("DONE", {13'd0, done}, 1);
     checks++;
   endtask
 
@@ -133,9 +138,9 @@ module reset_test;
     dones_first = dones;
 
     // second reset a quarter cycle into the fifth decision
-    for (int cycle = 0; cycle < 12 && conv !== 1'b0; cycle++)
+    for (int cycle = 0; cycle < 12 && sample !== 1'b1; cycle++)
       @(negedge clk);
-    for (int cycle = 0; cycle < 12 && conv !== 1'b1; cycle++)
+    for (int cycle = 0; cycle < 12 && sample !== 1'b0; cycle++)
       @(negedge clk);
     repeat (5) @(posedge clk);
     #(QUARTER);

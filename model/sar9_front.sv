@@ -1,11 +1,10 @@
 // Real-number model of sar9's sampler, split DAC and comparator, with parameters from block runs.
 
 module sar9_front (
-  input  logic        clk,
+  input  logic        clkc,        // comparator clock, from the controller
   input  logic        sample,
-  input  logic        conv,
-  input  logic [14:0] dp,
-  input  logic [14:0] dn,
+  input  logic [14:1] dp,          // low in the sampling state, b halves inverted ahead of the drivers
+  input  logic [14:1] dn,
   input  real         level,       // differential input, V
   input  real         amplitude,   // differential sine, V peak
   input  real         frequency,   // Hz
@@ -28,7 +27,7 @@ module sar9_front (
   real decide_grid [0:GRID-1];     // decision times of the settled tables, ns
   real settled_p [1:14][0:GRID-1]; // share of the step present at the next decision
   real settled_n [1:14][0:GRID-1];
-  real sampler [0:6];              // held error on {1, v, v^2, v^3, s, v s, v^2 s}, v in V, s in V/ns
+  real sampler [0:7];              // held error on {1, v, v^2, v^3, s, v s, v^2 s, c}, v in V, s in V/ns, c in V/ns^2
   real ct_p, ct_n;                 // loaded top capacitance, F
   real temperature;                // C
   real offset;                     // comparator input offset, V
@@ -81,12 +80,13 @@ module sar9_front (
 
   // One "name value" pair a line, or "settled_p LINE POINT value" for the
   // tables. Every line must parse and every name must be known, and each
-  // step must appear, so a short file fails loudly.
+  // step and sampler term must appear, so a short file fails loudly.
   task automatic load(input string path);
     int    file, count, line, index, point;
     string text, name;
     real   value;
     bit    seen [1:14];
+    bit    sampler_seen [0:7];
 
     file = $fopen(path, "r");
     if (file == 0)
@@ -117,8 +117,10 @@ module sar9_front (
         step_n[index] = value;
       else if ($sscanf(name, "decide_grid_%d", point) == 1 && point >= 0 && point < GRID)
         decide_grid[point] = value * 1e9;
-      else if ($sscanf(name, "sampler_%d", index) == 1 && index >= 0 && index <= 6)
-        sampler[index] = value;
+      else if ($sscanf(name, "sampler_%d", index) == 1 && index >= 0 && index <= 7) begin
+        sampler[index]      = value;
+        sampler_seen[index] = 1'b1;
+      end
       else begin
         case (name)
           "ct_p_f":          ct_p = value;
@@ -139,6 +141,9 @@ module sar9_front (
     foreach (seen[k])
       if (!seen[k])
         $fatal(1, "sar9_front: %s has no step_p_%0d", path, k);
+    foreach (sampler_seen[k])
+      if (!sampler_seen[k])
+        $fatal(1, "sar9_front: %s has no sampler_%0d", path, k);
   endtask
 
   // RANDOM DRAWS
@@ -157,22 +162,25 @@ module sar9_front (
   endfunction
 
   // SAMPLER
-  // The switch opens on SAMPLE's fall. Its held error depends on the input
-  // and its slope, since Ron(v) C dv/dt is lost by a static transfer.
+  // The switch opens on SAMPLE's fall. Its held error depends on the input,
+  // its slope and its curvature, since Ron(v) C dv/dt and the tracking's loss
+  // of amplitude are lost by a static transfer.
   real held;
 
-  function automatic real sampler_error(input real v, input real s);
+  function automatic real sampler_error(input real v, input real s, input real c);
     return sampler[0] + sampler[1] * v + sampler[2] * v * v + sampler[3] * v * v * v
-         + sampler[4] * s + sampler[5] * v * s + sampler[6] * v * v * s;
+         + sampler[4] * s + sampler[5] * v * s + sampler[6] * v * v * s + sampler[7] * c;
   endfunction
 
   always @(negedge sample) begin
-    real t, angle, v, s, ktc;
+    real t, angle, omega, v, s, c, ktc;
     t     = $realtime * 1e-9;
-    angle = 2.0 * PI * frequency * t + phase;
+    omega = 2.0 * PI * frequency;
+    angle = omega * t + phase;
     v     = level + amplitude * $sin(angle);
-    s     = amplitude * 2.0 * PI * frequency * $cos(angle) * 1e-9;
-    held  = v + sampler_error(v, s);
+    s     = amplitude * omega * $cos(angle) * 1e-9;
+    c     = -amplitude * omega * omega * $sin(angle) * 1e-18;
+    held  = v + sampler_error(v, s, c);
     if (noise_on) begin
       ktc  = $sqrt(BOLTZMANN * (temperature + 273.15) * (1.0 / ct_p + 1.0 / ct_n));
       held = held + ktc * gauss();
@@ -184,7 +192,7 @@ module sar9_front (
   // last decision counts with its settled share, which also holds the VREF
   // droop, read at the time that decision took.
   logic [14:1] fresh_p, fresh_n;
-  logic [14:0] last_dp, last_dn;
+  logic [14:1] last_dp, last_dn;
   real         last_decide;
 
   function automatic real share(input real shares [0:GRID-1], input real decide);
@@ -197,17 +205,13 @@ module sar9_front (
     return shares[GRID - 1];
   endfunction
 
-  function automatic logic sampling_level(input int line);
-    return !starts_high(line);
-  endfunction
-
   function automatic real top_difference();
     real value;
     value = held;
     for (int line = 1; line <= 14; line++) begin
-      if (dp[line] != sampling_level(line))
+      if (dp[line])
         value += step_p[line] * (fresh_p[line] ? share(settled_p[line], last_decide) : 1.0);
-      if (dn[line] != sampling_level(line))
+      if (dn[line])
         value -= step_n[line] * (fresh_n[line] ? share(settled_n[line], last_decide) : 1.0);
     end
     return value;
@@ -222,8 +226,8 @@ module sar9_front (
   end
 
   always @(dp or dn) begin
-    fresh_p = fresh_p | (dp[14:1] ^ last_dp[14:1]);
-    fresh_n = fresh_n | (dn[14:1] ^ last_dn[14:1]);
+    fresh_p = fresh_p | (dp ^ last_dp);
+    fresh_n = fresh_n | (dn ^ last_dn);
     last_dp = dp;
     last_dn = dn;
   end
@@ -233,10 +237,7 @@ module sar9_front (
   // regenerates, and returns to zero when CLKC falls. An input inside
   // v_unresolved, or one that would take past the high phase, raises neither
   // output, as a latch still balanced when the bit latch closes would.
-  logic clkc;
   real  input_difference;
-
-  assign clkc = clk && conv;
 
   initial begin
     outp = 1'b0;

@@ -11,8 +11,8 @@ module sar9_model (
   output logic       done
 );
 
-  logic        sample, conv, outp, outn;
-  logic [14:0] dp, dn;
+  logic        sample, clkc, outp, outn;
+  logic [14:1] dp, dn;
 
   sar_ctrl u_ctrl (
     .clk    (clk),
@@ -20,7 +20,7 @@ module sar9_model (
     .outp   (outp),
     .outn   (outn),
     .sample (sample),
-    .conv   (conv),
+    .clkc   (clkc),
     .dp     (dp),
     .dn     (dn),
     .code   (code),
@@ -28,9 +28,8 @@ module sar9_model (
   );
 
   sar9_front u_front (
-    .clk       (clk),
+    .clkc      (clkc),
     .sample    (sample),
-    .conv      (conv),
     .dp        (dp),
     .dn        (dn),
     .level     (level),

@@ -1,4 +1,4 @@
-// Synchronous SAR controller for sar9 whose bit latches take the comparator outputs and drive the DAC.
+// Synchronous SAR controller for sar9 whose line latches take the comparator outputs and drive the DAC.
 
 module sar_ctrl (
   input  logic        clk,
@@ -6,9 +6,9 @@ module sar_ctrl (
   input  logic        outp,        // comparator, return to zero
   input  logic        outn,
   output logic        sample,
-  output logic        conv,
-  output logic [14:0] dp,
-  output logic [14:0] dn,
+  output logic        clkc,        // comparator clock
+  output logic [14:1] dp,          // b half lines are inverted in sar9_analog
+  output logic [14:1] dn,
   output logic [8:0]  code,
   output logic        done
 );
@@ -16,13 +16,18 @@ module sar_ctrl (
   // SEQUENCE
   // step counts falling edges: 11, 0 and 1 sample, 2 to 10 decide. HOLD_A and
   // HOLD_B follow reset and keep SAMPLE low for at least a cycle so the
-  // bootstrap capacitors charge before the first track.
+  // bootstrap capacitors charge before the first track. Every register
+  // decodes the present step, which leaves the adder out of its path.
   localparam logic [3:0] LAST   = 4'd11;
   localparam logic [3:0] HOLD_A = 4'd12;
   localparam logic [3:0] HOLD_B = 4'd13;
 
   logic [3:0] step, step_next;
   logic [9:1] pointer;             // one-hot, bit k is decision k
+  logic       conv;
+  logic       clear_n;             // line latches released, from a cycle before decision 1
+  logic       copied;              // decisions 1 to 8 wait in the copy
+  logic       keep_last;           // decision 9's pair holds
 
   always_comb begin
     unique case (step)
@@ -35,57 +40,73 @@ module sar_ctrl (
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step    <= HOLD_A;
-      sample  <= 1'b0;
-      conv    <= 1'b0;
-      pointer <= '0;
+      step       <= HOLD_A;
+      sample     <= 1'b0;
+      conv       <= 1'b0;
+      clear_n    <= 1'b0;
+      pointer    <= '0;
+      copied     <= 1'b0;
+      keep_last  <= 1'b0;
     end else begin
-      step    <= step_next;
-      sample  <= step_next == LAST || step_next == 4'd0 || step_next == 4'd1;
-      conv    <= step_next >= 4'd2 && step_next <= 4'd10;
-      pointer <= '0;
-      if (step_next >= 4'd2 && step_next <= 4'd10)
-        pointer[step_next - 4'd1] <= 1'b1;
+      step       <= step_next;
+      sample     <= step == 4'd10 || step == LAST || step == 4'd0 || step == HOLD_B;
+      conv       <= step >= 4'd1 && step <= 4'd9;
+      clear_n    <= step <= 4'd9;
+      pointer    <= '0;
+      if (step >= 4'd1 && step <= 4'd9)
+        pointer[step] <= 1'b1;
+      copied     <= pointer[9];
+      keep_last  <= step >= 4'd1 && step <= 4'd10;
     end
   end
 
-  // BIT LATCHES
-  // Open while CLK is high in the bit's own decision, with the comparator
-  // output on D. The comparator returns to zero only after CLKC falls, which
-  // is after CLK falls, so each latch closes on its decision. CONV low clears
-  // them, which puts the drivers in their sampling state.
-  logic [9:1] high, low;
+  // COMPARATOR CLOCK
+  // CLKC leaves through a latch-based gate on the same tree as the line
+  // latches, so the latch of a decision always closes before the comparator
+  // resets. Reset stops it at once, so the comparator is idle from then on.
+  logic conv_held;
 
-  for (genvar k = 1; k <= 9; k++) begin : g_bit
-    always_latch begin
-      if (!conv) begin
-        high[k] = 1'b0;
-        low[k]  = 1'b0;
-      end else if (clk && pointer[k]) begin
-        high[k] = outp;
-        low[k]  = outn;
-      end
-    end
+  always_latch begin
+    if (!clk)
+      conv_held = conv;
   end
 
-  // DAC LINES
-  // Line 2j+4 is the a half and 2j+3 the b half of the pair switched after
-  // decision 6-j. Lines 2 and 1 are the monotonic capacitors of decisions 7
-  // and 8, line 0 the dummy. The drivers invert, so a 0 puts a plate at VREF.
-  always_comb begin
-    dp = '0;
-    dn = '0;
-    for (int j = 0; j <= 5; j++) begin
-      dp[2*j+4] = high[6-j];
-      dn[2*j+4] = low[6-j];
-      dp[2*j+3] = !low[6-j];
-      dn[2*j+3] = !high[6-j];
-    end
-    dp[2] = high[7];
-    dn[2] = low[7];
-    dp[1] = high[8];
-    dn[1] = low[8];
+  assign clkc = clk && conv_held && rst_n;
+
+  // LINE LATCHES
+  // One latch from a comparator output to each line, open while CLK is high
+  // in its own decision. They are cleared through their own reset from
+  // SAMPLE's rise, so the lines are in their sampling state even while the
+  // comparator's last decision is still on OUTP or OUTN, and D carries no
+  // gate. The clear has its own register for its 28 loads and lets go a
+  // cycle before decision 1, while every latch is closed.
+  logic [9:1] open;
+
+  for (genvar k = 1; k <= 9; k++) begin : g_open
+    assign open[k] = clk && pointer[k];
   end
+
+  // Line 16-2k is the a half and 15-2k the b half of the pair switched after
+  // decision k. The a half and the other side's b half take the same output
+  // in latches of their own, so each port sees one latch and one line load.
+  for (genvar k = 1; k <= 6; k++) begin : g_pair
+    sar_line_latch u_a_p (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dp[16-2*k]));
+    sar_line_latch u_a_n (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dn[16-2*k]));
+    sar_line_latch u_b_p (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dp[15-2*k]));
+    sar_line_latch u_b_n (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dn[15-2*k]));
+  end
+
+  // Lines 2 and 1 are the monotonic capacitors of decisions 7 and 8
+  for (genvar k = 7; k <= 8; k++) begin : g_single
+    sar_line_latch u_p (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dp[9-k]));
+    sar_line_latch u_n (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dn[9-k]));
+  end
+
+  // Decision 9 drives no line and holds until the code loads
+  logic high_last, low_last;
+
+  sar_line_latch u_high_last (.d(outp), .gate(open[9]), .clear_n(keep_last), .q(high_last));
+  sar_line_latch u_low_last (.d(outn), .gate(open[9]), .clear_n(keep_last), .q(low_last));
 
   // RESULT
   // A decision that did not resolve sets neither latch. The code then takes
@@ -93,14 +114,14 @@ module sar_ctrl (
   // was left at, instead of an error of up to a quarter of full scale.
   function automatic logic [8:0] resolved_code(input logic [9:1] h, input logic [9:1] l);
     logic [8:0] value;
-    logic       open;
-    value = '0;
-    open  = 1'b0;
+    logic       open_bit;
+    value    = '0;
+    open_bit = 1'b0;
     for (int k = 1; k <= 9; k++) begin
-      if (!open) begin
+      if (!open_bit) begin
         if (!h[k] && !l[k]) begin
           value[9-k] = 1'b1;
-          open       = 1'b1;
+          open_bit   = 1'b1;
         end else begin
           value[9-k] = h[k];
         end
@@ -109,20 +130,50 @@ module sar_ctrl (
     return value;
   endfunction
 
-  // DONE rises half a cycle after the code load, so CODE has that long to settle
-  logic finishing, loaded;
+  // Decisions 1 to 8 are copied as their latches clear at SAMPLE's rise, and
+  // the code loads a cycle later. The copy taps the b half lines, whose kit
+  // cells load them less than the a halves' buffers. Both registers idle for the rest of the
+  // conversion, so their falling-edge clocks are gated.
+  logic       copy_clock, code_clock;
+  logic [8:1] high_copy, low_copy;
+  logic       loaded;
 
-  assign finishing = conv && step_next == LAST;
+  sar_clock_gate u_copy_gate (
+    .clock  (!clk),
+    .enable (pointer[9]),
+    .gated  (copy_clock)
+  );
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      code   <= '0;
-      loaded <= 1'b0;
-    end else begin
-      if (finishing)
-        code <= resolved_code(high, low);
-      loaded <= finishing;
+  sar_clock_gate u_code_gate (
+    .clock  (!clk),
+    .enable (copied),
+    .gated  (code_clock)
+  );
+
+  always_ff @(posedge copy_clock) begin
+    for (int k = 1; k <= 6; k++) begin
+      high_copy[k] <= dn[15-2*k];
+      low_copy[k]  <= dp[15-2*k];
     end
+    high_copy[7] <= dp[2];
+    low_copy[7]  <= dn[2];
+    high_copy[8] <= dp[1];
+    low_copy[8]  <= dn[1];
+  end
+
+  always_ff @(posedge code_clock or negedge rst_n) begin
+    if (!rst_n)
+      code <= '0;
+    else
+      code <= resolved_code({high_last, high_copy}, {low_last, low_copy});
+  end
+
+  // DONE rises half a cycle after the code load, so CODE has that long to settle
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      loaded <= 1'b0;
+    else
+      loaded <= copied;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -131,5 +182,54 @@ module sar_ctrl (
     else
       done <= loaded;
   end
+
+endmodule
+
+// Latch-based clock gate: the enable is taken while the clock is low, so the
+// gated clock has no runt pulse. Synthesis takes the kit's gate.
+module sar_clock_gate (
+  input  logic clock,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_2 u_gate (.CLK(clock), .GATE(enable), .GCLK(gated));
+`else
+  logic enable_held;
+
+  always_latch begin
+    if (!clock)
+      enable_held = enable;
+  end
+
+  assign gated = clock && enable_held;
+`endif
+
+endmodule
+
+// Line latch with an asynchronous clear. Synthesis takes the kit's latch,
+// because a clear written as an if on the latch would become a gate on D,
+// and its largest size, for the D to Q delay into a line.
+module sar_line_latch (
+  input  logic d,
+  input  logic gate,
+  input  logic clear_n,
+  output logic q
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlrtp_4 u_latch (.D(d), .GATE(gate), .RESET_B(clear_n), .Q(q));
+`else
+  // The clear branch reads as a full assignment to the latch check
+  /* verilator lint_off NOLATCH */
+  always_latch begin
+    if (!clear_n)
+      q = 1'b0;
+    else if (gate)
+      q = d;
+  end
+  /* verilator lint_on NOLATCH */
+`endif
 
 endmodule

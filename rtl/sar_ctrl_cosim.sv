@@ -2,7 +2,7 @@
 
 module sar_ctrl_cosim (
   input  logic [3:0]  din,         // clk rst_n outp outn
-  output logic [31:0] dout,        // sample conv dp[14:0] dn[14:0]
+  output logic [31:0] dout,        // high9 low9 sample clkc dp[14:1] dn[14:1]
   output logic [9:0]  result       // code[8:0] done
 );
 
@@ -11,12 +11,17 @@ module sar_ctrl_cosim (
     .rst_n  (din[2]),
     .outp   (din[1]),
     .outn   (din[0]),
-    .sample (dout[31]),
-    .conv   (dout[30]),
-    .dp     (dout[29:15]),
-    .dn     (dout[14:0]),
+    .sample (dout[29]),
+    .clkc   (dout[28]),
+    .dp     (dout[27:14]),
+    .dn     (dout[13:0]),
     .code   (result[9:1]),
     .done   (result[0])
   );
+
+  // Decision 9's pair drives no line, so the benches read it here to count
+  // decisions that set neither latch.
+  assign dout[31] = u_ctrl.high_last;
+  assign dout[30] = u_ctrl.low_last;
 
 endmodule

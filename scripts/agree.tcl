@@ -11,14 +11,14 @@ set binary [model_setup::model_binary $root]
 set levels [model_setup::dc8_levels $root]
 
 # MODEL PARAMETERS
-# The block runs also leave the run folder's .spiceinit and kit cells
+# The block runs also leave the run folder's .spiceinit
 set parameters [model_setup::block_run $root $folder]
 
 # TRANSISTORS
-# Copies of the dc8 deck, its harness and the controller, with $ROOT filled
-# in as signoff fills it for its own decks. ngspice reads $ROOT from the
-# environment in .include but not inside d_cosim's library path.
-foreach name {dc8.sp sar9_harness.spice sar9_controller.spice} {
+# Copies of the dc8 deck, its harness, the controller and its delays, with
+# $ROOT filled in as signoff fills it for its own decks. ngspice reads $ROOT
+# from the environment in .include but not inside d_cosim's library path.
+foreach name {dc8.sp sar9_harness.spice sar9_controller.spice ctrl_delays.spice} {
     set channel [open [file join $root benches $name] r]
     set text [read $channel]
     close $channel
@@ -27,9 +27,11 @@ foreach name {dc8.sp sar9_harness.spice sar9_controller.spice} {
     puts -nonewline $channel $text
     close $channel
 }
+set kit [file join $folder dc8_kit_cells.spice]
+blocks::kit_cells $kit [list [file join $root spice sar9_analog.spice] \
+    {*}[lmap name {dc8.sp sar9_harness.spice sar9_controller.spice} {file join $folder $name}]]
 blocks::wrap $folder agree_dc8 "sar9 agree: the dc8 deck on transistors" \
-    [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $folder block_kit_cells.spice] \
-         [file join $folder dc8.sp]]
+    [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit [file join $folder dc8.sp]]
 blocks::simulate $folder agree_dc8 {dc8_events.txt dc8_inputs.txt}
 if {[catch {exec tclsh [file join $root scripts dc8_post.tcl] $folder 2>@1} post]} {
     error "the dc8 post failed: $post"

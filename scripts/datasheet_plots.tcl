@@ -148,6 +148,30 @@ proc read_vcd {path names} {
 }
 
 set changes [read_vcd $vcd {clk sample clkc code done}]
+
+# The model's controller has no delay, so each output is drawn at the routed
+# flow's typical-corner delay: the tree to the line latches for its CLK edge,
+# then the output's own delay, in fs like the VCD.
+source [file join $root scripts ctrl_delays.tcl]
+set flow [ctrl_delays::read_include [file join $root benches ctrl_delays.spice]]
+proc flow_delay {flow name edge value} {
+    if {$name eq "code"} {
+        set own [expr {max([dict get $flow typ_code_rise], [dict get $flow typ_code_fall])}]
+    } else {
+        set own [dict get $flow typ_${name}_[expr {$value eq "1" ? "rise" : "fall"}]]
+    }
+    return [expr {round(([dict get $flow typ_tree_$edge] + $own) * 1e6)}]
+}
+set launch {sample fall clkc {} code fall done rise}
+dict for {name edge} $launch {
+    set moved {}
+    foreach change [dict get $changes $name] {
+        lassign $change time value
+        set from [expr {$edge ne "" ? $edge : ($value eq "1" ? "rise" : "fall")}]
+        lappend moved [list [expr {$time + [flow_delay $flow $name $from $value]}] $value]
+    }
+    dict set changes $name $moved
+}
 # The second conversion: from the rise of its SAMPLE to just past its DONE
 set sample_rises [lmap change [dict get $changes sample] { if {[lindex $change 1] ne "1"} continue; lindex $change 0 }]
 set done_rises [lmap change [dict get $changes done] { if {[lindex $change 1] ne "1"} continue; lindex $change 0 }]
@@ -197,7 +221,7 @@ foreach time $rows {
 }
 gnuplot "set terminal pngcairo size 720,300 font 'DejaVu Sans,10'
 set output '[file join $root doc timing.png]'
-set title 'One conversion, model at tt ($label)'
+set title 'One conversion, model at tt with the flow's typical delays ($label)'
 set xlabel 'time from SAMPLE rising (ns)'
 set ytics ('CLK' 0.35, 'SAMPLE' -0.85, 'CLKC' -2.05, 'DONE' -3.25, 'CODE' [expr {$bus_y + 0.35}])
 set yrange \[[expr {$bus_y - 0.3}]:1\]

@@ -96,23 +96,84 @@ proc logic_bench::run {log args} {
     return $text
 }
 
-proc logic_bench::build_and_run {folder} {
+# ACTIVITY
+# Verilator dumps every scope whatever $dumpvars names, so a configuration
+# file keeps the VCD to the controller.
+proc logic_bench::activity_options {folder activity} {
+    if {$activity eq ""} {
+        return [list {} {}]
+    }
+    set config [file join $folder logic_activity.vlt]
+    set channel [open $config w]
+    puts $channel "`verilator_config"
+    puts $channel {tracing_off -scope "logic_bench.*"}
+    puts $channel {tracing_on -scope "logic_bench.u_ctrl*"}
+    close $channel
+    file delete -force $activity
+    return [list [list --trace-vcd -DACTIVITY $config] [list +activity=$activity]]
+}
+
+proc logic_bench::check_activity {path} {
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "the bench wrote no activity file $path"
+    }
+    set channel [open $path]
+    set header [read $channel 262144]
+    close $channel
+    set end [string first {$enddefinitions} $header]
+    if {$end < 0} {
+        error "$path has no end of its definitions"
+    }
+
+    # Every variable must sit in the controller's scope or below it
+    set scope {}
+    set inside 0
+    set tokens [regexp -all -inline {\S+} [string range $header 0 $end]]
+    for {set index 0} {$index < [llength $tokens]} {incr index} {
+        switch -- [lindex $tokens $index] {
+            {$scope} {
+                lappend scope [lindex $tokens [incr index 2]]
+            }
+            {$upscope} {
+                set scope [lrange $scope 0 end-1]
+            }
+            {$var} {
+                if {[lrange $scope 0 1] ne {logic_bench u_ctrl}} {
+                    error "$path holds more than the controller ([join $scope .])"
+                }
+                incr inside
+            }
+        }
+    }
+    if {$inside == 0} {
+        error "$path has no variables in logic_bench.u_ctrl"
+    }
+}
+
+proc logic_bench::build_and_run {folder {activity ""}} {
     variable root
+    if {$activity ne ""} {
+        set activity [file normalize $activity]
+    }
     cd $root
     file mkdir $folder
 
     # Patched copies rerun only this script, so nothing is reused
-    foreach name {logic_obj logic_bench logic_build.log logic_run.log
+    foreach name {logic_obj logic_bench logic_build.log logic_run.log logic_activity.vlt
                   reset_test.vvp reset_build.log reset_run.log} {
         file delete -force [file join $folder $name]
     }
 
+    lassign [activity_options $folder $activity] build_options run_options
     run [file join $folder logic_build.log] \
-        verilator --binary --timing -Wno-fatal --timescale 1ns/1ps -O2 \
+        verilator --binary --timing -Wno-fatal --timescale 1ns/1ps -O2 {*}$build_options \
         --top-module logic_bench --Mdir [file join $folder logic_obj] -o ../logic_bench \
         rtl/sar_ctrl.sv model/sar9_front.sv model/logic_bench.sv
     set bench_text [run [file join $folder logic_run.log] \
-        [file join $folder logic_bench] +verilator+quiet]
+        [file join $folder logic_bench] +verilator+quiet {*}$run_options]
+    if {$activity ne ""} {
+        check_activity $activity
+    }
 
     # The test's timescale carries into the RTL, which has none of its own
     run [file join $folder reset_build.log] \
@@ -123,14 +184,30 @@ proc logic_bench::build_and_run {folder} {
     return [summary $bench_text $reset_text]
 }
 
+# The only option is --activity PATH, for the VCD of the controller's power run
+proc logic_bench::parse_options {arguments} {
+    if {[llength $arguments] == 0} {
+        return ""
+    }
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "--activity"
+        && [lindex $arguments 1] ne ""} {
+        return [lindex $arguments 1]
+    }
+    error "usage: logic_bench.tcl ?--activity PATH?"
+}
+
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {logic_bench::parse_options $argv} activity]} {
+        puts stderr "logic_bench: $activity"
+        exit 1
+    }
     if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
         set folder [file normalize $env(SIGNOFF_DIR)]
     } else {
         set folder [file join $logic_bench::root build logic]
     }
-    if {[catch {logic_bench::build_and_run $folder} result]} {
+    if {[catch {logic_bench::build_and_run $folder $activity} result]} {
         puts stderr "logic_bench: $result"
         exit 1
     }

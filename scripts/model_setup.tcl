@@ -32,37 +32,118 @@ proc model_setup::sample_seed {} {
 }
 
 # LOGIC DELAY
-# From a comparator output to a driver gate: the input bridge, the
-# controller's d_cosim delay, the line buffers and the output bridge's half
-# edge, as the benches have them
-proc model_setup::logic_delay {root} {
-    set text ""
-    foreach name {sar9_harness.spice sar9_controller.spice} {
-        set channel [open [file join $root benches $name] r]
-        append text [read $channel]
-        close $channel
+# The flow's delay from OUTP or OUTN to a DAC line's kit cell, port to port,
+# is the whole logic delay of the loop. The benches pick the slow, typical or
+# fast figure from the supply, and so does the model.
+proc model_setup::controller_delays {path} {
+    if {![file readable $path]} {
+        error "no controller delays at $path: the routed flow writes them"
     }
-    set path "benches/sar9_harness.spice and benches/sar9_controller.spice"
-    if {![regexp {d_cosim\([^)]*delay=([0-9.]+)n} $text -> cosim]} {
-        error "no d_cosim delay in $path"
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set statements {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $statements] > 0} {
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
+        } elseif {[regexp -nocase {^\.param\s+(.*)$} $line -> body]} {
+            lappend statements [list $number $body]
+        } else {
+            error "line $number of $path is not a .param line: $line"
+        }
     }
-    if {![regexp {adc_bridge\([^)]*rise_delay=([0-9.]+)p} $text -> bridge]} {
-        error "no input bridge delay in $path"
+
+    set values [dict create]
+    foreach statement $statements {
+        lassign $statement number body
+        set body [string trim $body]
+        while {$body ne ""} {
+            if {![regexp {^([A-Za-z_]\w*)\s*=\s*(\{[^\}]*\}|[^\s\{\}=]+)\s*(.*)$} $body -> name value body]} {
+                error "line $number of $path does not parse at '$body'"
+            }
+            if {[dict exists $values $name]} {
+                error "$path sets $name twice"
+            }
+            if {[string index $value 0] ne "\{"} {
+                set number [spice_number $value]
+                if {$number eq ""} {
+                    error "$path sets $name to '$value', not a number"
+                }
+                set value $number
+            }
+            dict set values $name $value
+        }
     }
-    if {![regexp {d_buffer\([^)]*rise_delay=([0-9.]+)n} $text -> line]} {
-        error "no line buffer delay in $path"
+    return $values
+}
+
+# A SPICE number with an optional scale factor (1.2n, 1.2e-9), or "" for anything else
+proc model_setup::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> mantissa scale]} {
+        return ""
     }
-    if {![regexp {dac_bridge\([^)]*t_rise=([0-9.]+)p} $text -> edge]} {
-        error "no output bridge edge in $path"
+    if {$scale eq ""} {
+        return [expr {double($mantissa)}]
     }
-    return [expr {$cosim * 1e-9 + $bridge * 1e-12 + $line * 1e-9 + $edge * 0.5e-12}]
+    return [expr {$mantissa * [dict get $scales [string tolower $scale]]}]
+}
+
+proc model_setup::delay_group {supply} {
+    if {$supply < 1.75} {
+        return slow
+    } elseif {$supply < 1.85} {
+        return typ
+    }
+    return fast
+}
+
+proc model_setup::logic_delay {path supply} {
+    if {![string is double -strict $supply] || $supply <= 0} {
+        error "the supply '$supply' is not a voltage"
+    }
+    set values [controller_delays $path]
+    set group [delay_group $supply]
+    set delays {}
+    foreach edge {rise fall} {
+        set name ctrl_${group}_line_$edge
+        if {![dict exists $values $name]} {
+            error "$path sets no $name"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || $value <= 0 || $value > 10e-9} {
+            error "$path sets $name to $value, not a delay in seconds"
+        }
+        lappend delays $value
+    }
+    return [tcl::mathfunc::max {*}$delays]
+}
+
+# The run's supply: SIGNOFF_VDD, or the header's vdd outside signoff
+proc model_setup::supply {header} {
+    global env
+    if {[info exists env(SIGNOFF_VDD)] && $env(SIGNOFF_VDD) ne ""} {
+        if {![string is double -strict $env(SIGNOFF_VDD)]} {
+            error "SIGNOFF_VDD is '$env(SIGNOFF_VDD)', not a voltage"
+        }
+        return $env(SIGNOFF_VDD)
+    }
+    return [dict get [blocks::header_parameters $header] vdd]
 }
 
 # Block runs of this corner and sample through signoff's header and cells,
-# with the benches' own logic delay
+# with the controller's delay at the run's supply
 proc model_setup::block_run {root folder} {
     global env
-    return [block_params $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder [logic_delay $root]]
+    set delay [logic_delay [file join $root benches ctrl_delays.spice] [supply $env(SIGNOFF_HEADER)]]
+    return [block_params $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $folder $delay]
 }
 
 # The dc8 deck's nine differential inputs, the first after reset
@@ -105,8 +186,8 @@ proc model_setup::write_parameters {path parameters noise seed} {
         puts $channel "sampler_$index $coefficient"
         incr index
     }
-    if {$index != 7} {
-        error "the sampler fit has $index coefficients, expected 7"
+    if {$index != 8} {
+        error "the sampler fit has $index coefficients, expected 8"
     }
     foreach name {ct_p_f ct_n_f offset_v noise_v t_decide_s tau_s v_unresolved_v} {
         puts $channel "$name [dict get $parameters $name]"
@@ -128,6 +209,7 @@ proc model_setup::print_parameters {parameters} {
     puts "vref_droop_mv = [format %.4f [dict get $parameters vref_droop_mv]]"
     puts "sampler_residual_uv = [format %.3f [expr {[dict get $parameters sampler_residual_v] * 1e6}]]"
     puts "ct_ff = [format %.2f [expr {[dict get $parameters ct_p_f] * 1e15}]]"
+    puts "logic_delay_ns = [format %.4f [expr {[dict get $parameters t_logic_s] * 1e9}]]"
 }
 
 # CONVERSIONS

@@ -61,10 +61,14 @@ proc ::sar9::read_events {path} {
 
 # An ngspice wrdata table written with wr_vecnames and wr_singlescale.
 # Returns a dict from column name to its list of values; time comes first.
+# Comment lines starting with * may come before the names.
 proc ::sar9::read_table {path} {
   set handle [open $path]
   set lines [split [string trim [read $handle]] \n]
   close $handle
+  while {[string match {\**} [lindex $lines 0]]} {
+    set lines [lrange $lines 1 end]
+  }
 
   set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
   if {[llength $names] < 2} {
@@ -88,6 +92,14 @@ proc ::sar9::read_table {path} {
     error "$path: fewer than two rows"
   }
   return $columns
+}
+
+proc ::sar9::require_columns {table names} {
+  foreach name $names {
+    if {![dict exists $table $name]} {
+      error "column $name is missing"
+    }
+  }
 }
 
 # WAVEFORMS
@@ -125,6 +137,48 @@ proc ::sar9::rising_crossings {times values level} {
     set last_value $value
   }
   return $found
+}
+
+proc ::sar9::falling_crossings {times values level} {
+  set found {}
+  set last_time [lindex $times 0]
+  set last_value [lindex $values 0]
+  foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+    if {$last_value > $level && $value <= $level} {
+      lappend found [expr {$last_time + ($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+    }
+    set last_time $time
+    set last_value $value
+  }
+  return $found
+}
+
+# Index of the first sample at or after time
+proc ::sar9::index_from {times time} {
+  set low 0
+  set high [llength $times]
+  while {$low < $high} {
+    set middle [expr {($low + $high) / 2}]
+    if {[lindex $times $middle] < $time} { set low [expr {$middle + 1}] } else { set high $middle }
+  }
+  return $low
+}
+
+# Runs of times spaced less than gap apart
+proc ::sar9::runs {times gap} {
+  set groups {}
+  set group {}
+  set last {}
+  foreach time $times {
+    if {$last ne "" && $time - $last > $gap} {
+      lappend groups $group
+      set group {}
+    }
+    lappend group $time
+    set last $time
+  }
+  if {[llength $group]} { lappend groups $group }
+  return $groups
 }
 
 proc ::sar9::value_at {times values time} {
@@ -248,26 +302,9 @@ proc ::sar9::min_step {points} {
 # conversion. A conversion is a run of decisions spaced less than gap apart,
 # and only runs of exactly per_conversion decisions count.
 proc ::sar9::cm_move {table level gap per_conversion} {
-  foreach name {time topp topn clkc} {
-    if {![dict exists $table $name]} {
-      error "column $name is missing"
-    }
-  }
+  require_columns $table {time topp topn clkc}
   set times [dict get $table time]
-  set rises [rising_crossings $times [dict get $table clkc] $level]
-
-  set groups {}
-  set group {}
-  set last {}
-  foreach rise $rises {
-    if {$last ne "" && $rise - $last > $gap} {
-      lappend groups $group
-      set group {}
-    }
-    lappend group $rise
-    set last $rise
-  }
-  if {[llength $group]} { lappend groups $group }
+  set groups [runs [rising_crossings $times [dict get $table clkc] $level] $gap]
 
   set worst {}
   set counted 0
@@ -287,4 +324,129 @@ proc ::sar9::cm_move {table level gap per_conversion} {
     error "no conversion with $per_conversion decisions"
   }
   return [list $worst $counted]
+}
+
+# DECISION TIMING
+
+# CLKC rises grouped into conversions, each of which must hold exactly
+# per_conversion decisions
+proc ::sar9::conversions {rises gap per_conversion} {
+  set groups [runs $rises $gap]
+  if {[llength $groups] == 0} {
+    error "no CLKC rise"
+  }
+  foreach group $groups {
+    if {[llength $group] != $per_conversion} {
+      error [format "a conversion from %.4g ns has %d decisions, not %d" \
+        [expr {[lindex $group 0] * 1e9}] [llength $group] $per_conversion]
+    }
+  }
+  return $groups
+}
+
+# Decisions of the conversions after the first that set neither latch.
+# Decision k's window is the high phase of clock that holds the k-th rise of
+# trigger in a conversion, and pairs lists each decision's {high low} latch
+# nodes. A latch is read lag seconds after its window ends, which covers the
+# model's own output delay.
+proc ::sar9::undecided {events clock trigger pairs lag gap} {
+  foreach name [list $clock $trigger {*}[concat {*}$pairs]] {
+    if {![dict exists $events $name]} {
+      error "node $name is missing from the events"
+    }
+  }
+  set falls [edges [dict get $events $clock] 0]
+  set groups [conversions [edges [dict get $events $trigger] 1] $gap [llength $pairs]]
+  if {[llength $groups] < 2} {
+    error "no conversion after the first"
+  }
+
+  set count 0
+  foreach group [lrange $groups 1 end] {
+    foreach rise $group pair $pairs {
+      set end {}
+      foreach fall $falls {
+        if {$fall > $rise} { set end $fall; break }
+      }
+      if {$end eq ""} {
+        error "$clock never falls after the decision at $rise s"
+      }
+      set set 0
+      foreach name $pair {
+        set level [lindex [change_at [dict get $events $name] [expr {$end + $lag}]] 1]
+        if {$level ni {0 1}} {
+          error "$name is '$level' as the window closing at $end s ends"
+        }
+        if {$level} { set set 1 }
+      }
+      if {!$set} { incr count }
+    }
+  }
+  return [list $count [expr {[llength $groups] - 1}]]
+}
+
+# Largest movement (largest minus least) of topp - topn within before seconds
+# ahead of the clkc rises of decisions first to last, in the conversions
+# after the first
+proc ::sar9::settled {table level before first last gap per_conversion} {
+  require_columns $table {time topp topn clkc}
+  set times [dict get $table time]
+  set topp [dict get $table topp]
+  set topn [dict get $table topn]
+  set groups [conversions [rising_crossings $times [dict get $table clkc] $level] $gap $per_conversion]
+  if {[llength $groups] < 2} {
+    error "no conversion after the first"
+  }
+
+  set worst 0.0
+  foreach group [lrange $groups 1 end] {
+    foreach rise [lrange $group [expr {$first - 1}] [expr {$last - 1}]] {
+      set start [expr {$rise - $before}]
+      set values [list \
+        [expr {[value_at $times $topp $start] - [value_at $times $topn $start]}] \
+        [expr {[value_at $times $topp $rise] - [value_at $times $topn $rise]}]]
+      for {set index [index_from $times $start]} {$index < [llength $times] && [lindex $times $index] < $rise} {incr index} {
+        lappend values [expr {[lindex $topp $index] - [lindex $topn $index]}]
+      }
+      set movement [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+      if {$movement > $worst} { set worst $movement }
+    }
+  }
+  return $worst
+}
+
+# Least time from a fall of sample_buf to the first clkc rise after that
+# pulse began, negative where CLKC rises while the switches are still on. A
+# pulse still high at the end of the record is left out.
+proc ::sar9::sample_lead {table level} {
+  require_columns $table {time clkc sample_buf}
+  set times [dict get $table time]
+  set starts [rising_crossings $times [dict get $table sample_buf] $level]
+  set ends [falling_crossings $times [dict get $table sample_buf] $level]
+  set clocks [rising_crossings $times [dict get $table clkc] $level]
+  if {[llength $starts] == 0} {
+    error "sample_buf never rises"
+  }
+
+  set least {}
+  foreach start $starts {
+    set end {}
+    foreach fall $ends {
+      if {$fall > $start} { set end $fall; break }
+    }
+    if {$end eq ""} continue
+    set clock {}
+    foreach rise $clocks {
+      if {$rise > $start} { set clock $rise; break }
+    }
+    if {$clock eq ""} {
+      error "no CLKC rise after the sampling that ends at $end s"
+    }
+    set lead [expr {$clock - $end}]
+    if {$least eq "" || $lead < $least} { set least $lead }
+  }
+  if {$least eq ""} {
+    error "sample_buf never falls after it rises"
+  }
+  return $least
 }

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model blocks.tcl]
+source [file join $root scripts model_setup.tcl]
 # Records written by tests/cases/make_block_cases.tcl
 set cases [file join $root tests cases]
 set stair_columns {time vdiff v(outp) v(outn) v(clkc)}
@@ -200,27 +201,35 @@ test blocks-hold-2 {a missing hold instant is refused} -body {
     blocks::hold_samples [sampler_rows {0.1 -0.2 0.3}] 1.8 3e-9 4
 } -returnCodes error -result {SAMPLE falls 3 times, expected 4}
 
-# Hold instants at 12.6 ns + k*50 ns and a held error with known coefficients
-proc fit_samples {coefficients} {
+# Eight DC points and 16 points of an 11.25 MHz sine, with a held error of
+# known coefficients on {1, v, v^2, v^3, s, v s, v^2 s, c}
+proc fit_points {coefficients} {
     set omega [expr {2 * acos(-1) * 11.25e6}]
-    set samples {}
+    set points {}
+    foreach v {-0.875 0.625 -0.375 0.125 -0.125 0.375 -0.625 0.875} {
+        lappend points [list $v 0.0 0.0]
+    }
     for {set k 0} {$k < 16} {incr k} {
         set instant [expr {12.6e-9 + $k * 50e-9}]
         set v [expr {0.9 * sin($omega * $instant)}]
         set s [expr {0.9 * $omega * cos($omega * $instant) * 1e-9}]
-        set basis [list 1.0 $v [expr {$v * $v}] [expr {$v ** 3}] $s [expr {$v * $s}] [expr {$v * $v * $s}]]
+        set c [expr {-0.9 * $omega * $omega * sin($omega * $instant) * 1e-18}]
+        lappend points [list $v $s $c]
+    }
+    lmap point $points {
+        lassign $point v s c
+        set basis [list 1.0 $v [expr {$v * $v}] [expr {$v ** 3}] $s [expr {$v * $s}] [expr {$v * $v * $s}] $c]
         set error 0.0
         foreach term $basis coefficient $coefficients {
             set error [expr {$error + $term * $coefficient}]
         }
-        lappend samples [list $instant [expr {$v + $error}]]
+        list $v $s $c [expr {$v + $error}]
     }
-    return $samples
 }
 
 test blocks-fit-1 {a known held error is recovered term by term} -body {
-    set known {1e-4 -4e-3 2e-4 -3e-4 -0.45 5e-4 -2e-3}
-    lassign [blocks::sampler_fit [fit_samples $known] 11.25e6 0.45 0] coefficients residual
+    set known {1e-4 -1.5e-3 2e-4 -3e-4 -0.45 5e-4 -2e-3 -0.49}
+    lassign [blocks::sampler_fit [fit_points $known]] coefficients residual
     set worst 0.0
     foreach value $coefficients expected $known {
         set worst [expr {max($worst, abs($value - $expected))}]
@@ -229,22 +238,73 @@ test blocks-fit-1 {a known held error is recovered term by term} -body {
 } -result {1 1}
 
 test blocks-fit-2 {a slope term shows as the fifth coefficient with its sign} -body {
-    lassign [blocks::sampler_fit [fit_samples {0 0 0 0 0.05 0 0}] 11.25e6 0.45 0] coefficients
+    lassign [blocks::sampler_fit [fit_points {0 0 0 0 0.05 0 0 0}]] coefficients
     format %.4f [lindex $coefficients 4]
 } -result 0.0500
 
-test blocks-fit-3 {an error outside the basis leaves a residual} -body {
-    set samples [lmap sample [fit_samples {0 0 0 0 0 0 0}] {
-        lassign $sample instant held
-        list $instant [expr {$held + 1e-3 * sin(2 * acos(-1) * 11.25e6 * 5 * $instant)}]
+test blocks-fit-3 {the sine's loss of amplitude goes to the curvature term, not the gain} -body {
+    set points [lmap point [fit_points {0 0 0 0 0 0 0 0}] {
+        lassign $point v s c held
+        list $v $s $c [expr {$s == 0 ? $held : $held - 0.004 * $v}]
     }]
-    lassign [blocks::sampler_fit $samples 11.25e6 0.45 0] coefficients residual
-    expr {$residual > 1e-4}
+    lassign [blocks::sampler_fit $points] coefficients
+    set tau_squared [expr {0.004 / (2 * acos(-1) * 11.25e6 * 1e-9) ** 2}]
+    list [format %.6f [lindex $coefficients 1]] [format %.4f [expr {[lindex $coefficients 7] / $tau_squared}]]
+} -result {0.000000 1.0000}
+
+test blocks-fit-4 {an error outside the basis leaves a residual} -body {
+    set points [lmap point [fit_points {0 0 0 0 0 0 0 0}] {
+        lassign $point v s c held
+        list $v $s $c [expr {$held + 1e-3 * $v ** 5}]
+    }]
+    lassign [blocks::sampler_fit $points] coefficients residual
+    expr {$residual > 1e-5}
 } -result 1
 
-test blocks-fit-4 {too few hold instants are refused} -body {
-    blocks::sampler_fit [lrange [fit_samples {0 0 0 0 0 0 0}] 0 6] 11.25e6 0.45 0
-} -returnCodes error -result {7 hold instants are too few for a 7-term fit}
+test blocks-fit-5 {a sine alone is refused, since it cannot tell gain from curvature} -body {
+    blocks::sampler_fit [lrange [fit_points {0 0 0 0 0 0 0 0}] 8 end]
+} -returnCodes error -result {0 DC and 16 sine hold instants are too few for an 8-term fit (at least 4 and 8)}
+
+test blocks-fit-6 {too few sine points are refused} -body {
+    blocks::sampler_fit [lrange [fit_points {0 0 0 0 0 0 0 0}] 0 14]
+} -returnCodes error -result {8 DC and 7 sine hold instants are too few for an 8-term fit (at least 4 and 8)}
+
+# Hold points of a record whose source holds two DC levels and then a
+# 10 MHz sine of 0.9 V that starts at 100 ns
+proc source_rows {start} {
+    set omega [expr {2 * acos(-1) * 10e6}]
+    set rows {}
+    for {set time 0.0} {$time <= 300e-9} {set time [expr {$time + 0.05e-9}]} {
+        if {$time < 50e-9} {
+            set source 0.5
+        } elseif {$time < $start} {
+            set source -0.25
+        } else {
+            set source [expr {0.9 * sin($omega * ($time - $start))}]
+        }
+        lappend rows [list $time 0.0 0.0 $source]
+    }
+    return $rows
+}
+
+test blocks-points-1 {DC levels first, then the sine from its start} -body {
+    set samples {{20e-9 0.49} {70e-9 -0.26} {112.5e-9 0.6} {262.5e-9 -0.3}}
+    set points [blocks::sampler_points $samples [source_rows 100e-9] {0.5 -0.25} 10e6 0.45 0 100e-9]
+    lmap point $points {
+        lassign $point v s c held
+        format "%.4f %.5f %.6f %.2f" $v $s $c $held
+    }
+} -result {{0.5000 0.00000 0.000000 0.49} {-0.2500 0.00000 0.000000 -0.26} {0.6364 0.03999 -0.002512 0.60} {-0.6364 -0.03999 0.002512 -0.30}}
+
+test blocks-points-2 {a sine that starts elsewhere than the deck says is refused} -body {
+    set samples {{20e-9 0.49} {70e-9 -0.26} {112.5e-9 0.6} {262.5e-9 -0.3}}
+    blocks::sampler_points $samples [source_rows 90e-9] {0.5 -0.25} 10e6 0.45 0 100e-9
+} -returnCodes error -match glob -result {the source is * mV at the hold at 112.500 ns, where 636.396 mV was expected}
+
+test blocks-points-3 {a hold before the sine starts is refused} -body {
+    set samples {{20e-9 0.49} {70e-9 -0.26} {90e-9 0.0} {262.5e-9 -0.3}}
+    blocks::sampler_points $samples [source_rows 100e-9] {0.5 -0.25} 10e6 0.45 0 100e-9
+} -returnCodes error -result {the sine starts at 100.000 ns, after the hold at 90.000 ns}
 
 # COMPARATOR
 test blocks-staircase-1 {a flip at 1.25 mV with the first decision left out} -body {
@@ -440,5 +500,146 @@ test blocks-header-2 {a header without vcm is refused} -body {
 } -cleanup {
     removeFile block_header.spice
 } -returnCodes error -match glob -result {*block_header.spice sets no number for vcm}
+
+# CONTROLLER DELAYS
+# The case file has unequal edges, the rise larger at slow and fast and the
+# fall larger at typical
+set delays [file join $cases block_ctrl_delays.spice]
+
+proc delays_variant {name from to} {
+    global delays
+    set channel [open $delays r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "the case file holds no '$from'"
+    }
+    return [makeFile [string map [list $from $to] $text] $name]
+}
+
+test blocks-delays-1 {the larger edge of each supply's group} -body {
+    lmap supply {1.7 1.8 1.9} {format %.3f [expr {[model_setup::logic_delay $delays $supply] * 1e9}]}
+} -result {1.100 0.650 0.420}
+
+test blocks-delays-2 {the group changes at 1.75 and 1.85 V} -body {
+    lmap supply {1.7499 1.75 1.8499 1.85} {model_setup::delay_group $supply}
+} -result {slow typ typ fast}
+
+test blocks-delays-3 {the larger edge is taken in either order} -body {
+    set path [delays_variant swapped.spice "ctrl_typ_line_rise=5.500e-10 ctrl_typ_line_fall=6.500e-10" \
+        "ctrl_typ_line_rise=6.500e-10 ctrl_typ_line_fall=5.500e-10"]
+    format %.3f [expr {[model_setup::logic_delay $path 1.8] * 1e9}]
+} -cleanup {
+    removeFile swapped.spice
+} -result 0.650
+
+test blocks-delays-3b {figures with a SPICE scale factor are read} -body {
+    set path [delays_variant scaled.spice "ctrl_typ_line_rise=5.500e-10 ctrl_typ_line_fall=6.500e-10" \
+        "ctrl_typ_line_rise=0.55n ctrl_typ_line_fall=650p"]
+    format %.3f [expr {[model_setup::logic_delay $path 1.8] * 1e9}]
+} -cleanup {
+    removeFile scaled.spice
+} -result 0.650
+
+test blocks-delays-3c {numbers with and without scale factors} -body {
+    lmap text {1.2n 1.2N 1.2e-9 .5p 3meg 2m 7 1.2x 1.2nn n 1e} {model_setup::spice_number $text}
+} -result {1.2e-9 1.2e-9 1.2e-9 5e-13 3000000.0 0.002 7.0 {} {} {} {}}
+
+test blocks-delays-4 {a missing file is refused} -body {
+    model_setup::logic_delay [file join $cases no_such_delays.spice] 1.8
+} -returnCodes error -match glob -result {no controller delays at *no_such_delays.spice*}
+
+test blocks-delays-5 {a missing figure is refused} -body {
+    set path [delays_variant missing.spice " ctrl_fast_line_fall=3.800e-10" ""]
+    model_setup::logic_delay $path 1.9
+} -cleanup {
+    removeFile missing.spice
+} -returnCodes error -match glob -result {*missing.spice sets no ctrl_fast_line_fall}
+
+test blocks-delays-6 {a garbled figure is refused} -body {
+    set path [delays_variant garbled.spice "ctrl_slow_line_rise=1.100e-09" "ctrl_slow_line_rise=1.1oo-09"]
+    model_setup::logic_delay $path 1.7
+} -cleanup {
+    removeFile garbled.spice
+} -returnCodes error -match glob -result {*garbled.spice sets ctrl_slow_line_rise to '1.1oo-09', not a number}
+
+test blocks-delays-7 {a line cut short is refused} -body {
+    set path [delays_variant cut.spice "ctrl_typ_tree_rise=8.000e-10 ctrl_typ_tree_fall=7.500e-10" "ctrl_typ_tree_rise="]
+    model_setup::logic_delay $path 1.8
+} -cleanup {
+    removeFile cut.spice
+} -returnCodes error -match glob -result {line 8 of *cut.spice does not parse at 'ctrl_typ_tree_rise='}
+
+test blocks-delays-8 {a figure in nanoseconds is refused} -body {
+    set path [delays_variant unit.spice "ctrl_typ_line_fall=6.500e-10" "ctrl_typ_line_fall=0.65"]
+    model_setup::logic_delay $path 1.8
+} -cleanup {
+    removeFile unit.spice
+} -returnCodes error -match glob -result {*unit.spice sets ctrl_typ_line_fall to 0.65, not a delay in seconds}
+
+test blocks-delays-9 {a line that is not a .param is refused} -body {
+    set path [delays_variant stray.spice ".param ctrl_fast_tree_rise" "ctrl_fast_tree_rise"]
+    model_setup::logic_delay $path 1.9
+} -cleanup {
+    removeFile stray.spice
+} -returnCodes error -match glob -result {line 14 of *stray.spice is not a .param line: *}
+
+test blocks-delays-10 {a figure set twice is refused} -body {
+    set path [delays_variant twice.spice "ctrl_fast_done_fall=2.800e-10" "ctrl_fast_done_fall=2.800e-10 ctrl_fast_line_rise=4.200e-10"]
+    model_setup::logic_delay $path 1.9
+} -cleanup {
+    removeFile twice.spice
+} -returnCodes error -match glob -result {*twice.spice sets ctrl_fast_line_rise twice}
+
+test blocks-supply-1 {SIGNOFF_VDD sets the supply, and the header does without it} -setup {
+    set saved [array get env SIGNOFF_VDD]
+    set header [makeFile ".param vdd=1.9\n.param vref=0.9\n.param vcm=0.95\n" supply_header.spice]
+} -body {
+    set env(SIGNOFF_VDD) 1.7
+    set first [model_setup::supply $header]
+    unset env(SIGNOFF_VDD)
+    list $first [model_setup::supply $header]
+} -cleanup {
+    array set env $saved
+    removeFile supply_header.spice
+} -result {1.7 1.9}
+
+test blocks-supply-2 {a SIGNOFF_VDD that is not a number is refused} -setup {
+    set saved [array get env SIGNOFF_VDD]
+} -body {
+    set env(SIGNOFF_VDD) 1v8
+    model_setup::supply no_header.spice
+} -cleanup {
+    unset -nocomplain env(SIGNOFF_VDD)
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_VDD is '1v8', not a voltage}
+
+test blocks-kit-1 {the kit cells that a deck names are copied once each} -body {
+    set deck [makeFile "x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_2\nx2 y 0 0 vdd vdd z sky130_fd_sc_hd__buf_12\nx3 z 0 0 vdd vdd w sky130_fd_sc_hd__inv_2\n" kit_deck.sp]
+    set path [file join [temporaryDirectory] kit_cells.spice]
+    blocks::kit_cells $path [list $deck]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regexp -all -inline -line {^\.subckt \S+} $text
+} -cleanup {
+    removeFile kit_deck.sp
+    file delete [file join [temporaryDirectory] kit_cells.spice]
+} -result {{.subckt sky130_fd_sc_hd__buf_12} {.subckt sky130_fd_sc_hd__inv_2}}
+
+test blocks-kit-2 {a cell the kit does not have is refused} -body {
+    set deck [makeFile "x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_3\n" kit_deck.sp]
+    blocks::kit_cells [file join [temporaryDirectory] kit_cells.spice] [list $deck]
+} -cleanup {
+    removeFile kit_deck.sp
+    file delete [file join [temporaryDirectory] kit_cells.spice]
+} -returnCodes error -match glob -result {no subcircuit sky130_fd_sc_hd__inv_3 in *}
+
+test blocks-kit-3 {decks that name no kit cell are refused} -body {
+    set deck [makeFile "r1 a 0 1k\n" kit_deck.sp]
+    blocks::kit_cells [file join [temporaryDirectory] kit_cells.spice] [list $deck]
+} -cleanup {
+    removeFile kit_deck.sp
+} -returnCodes error -match glob -result {no kit cell is named in *kit_deck.sp}
 
 cleanupTests

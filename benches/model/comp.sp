@@ -44,11 +44,16 @@ ctp inp 0 5.4p
 ctn inn 0 5.4p
 
 * COMPARATOR
-xdut vdd 0 clkc inp inn outp outn sar9_comp
+* OUTP and OUTN are taken after sar9_analog's own output buffers, at the controller's pins,
+* because the controller's line delay counts from there.
+xdut vdd 0 clkc inp inn decide_p decide_n sar9_comp
+xoutp decide_p 0 0 vddd vddd outp sky130_fd_sc_hd__buf_4
+xoutn decide_n 0 0 vddd vddd outn sky130_fd_sc_hd__buf_4
 
 * LOADS
-xloadp outp 0 0 vddd vddd loadp sky130_fd_sc_hd__buf_4
-xloadn outn 0 0 vddd vddd loadn sky130_fd_sc_hd__buf_4
+* A buf_16 input (13.6 fF) stands for the D pins of the nine latches on each output.
+xpinp outp 0 0 vddd vddd pinp sky130_fd_sc_hd__buf_16
+xpinn outn 0 0 vddd vddd pinn sky130_fd_sc_hd__buf_16
 
 * NOISE FIXTURE
 * Noiseless resistors hold the preamplifier outputs 0.4 V below vdd, in the middle of their

@@ -1,5 +1,5 @@
 * CONVERTER
-xana vdd 0 vref vinp vinn clk sample conv
+xana vdd 0 vref vinp vinn clkc sample
 + dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
 + dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
 + outp outn sar9_analog
@@ -32,8 +32,8 @@ Iacn 0 xana.topn DC 0 AC 0
 * SCHEDULE
 * Two conversions, A with decisions 1,0,1,0,1,0,1,0 and B with 0,1,0,1,0,1,0,1. Between them
 * the lines return to their sampling state, so each of the 28 lines moves exactly once.
-* A slot and the gap after SAMPLE's fall are a clock cycle each, so both conversions meet
-* CLK in the same phase and the tops have settled from the switch's release.
+* A slot and the gap after SAMPLE's fall are a clock cycle each, so the tops have settled from
+* the switch's release before the first edge.
 .param cycle=4.1667n edge=200p track=12.5n slot={cycle} gap={cycle}
 .param rise_a=1n hold_a={rise_a+track} first_a={hold_a+gap}
 .param back={first_a+8*slot} hold_b={back+track} first_b={hold_b+gap}
@@ -48,57 +48,56 @@ Iacn 0 xana.topn DC 0 AC 0
 .csparam first_b={first_b}
 .csparam tstop={tstop}
 
-* CLOCK
-* CONV stays low, so CLKC stays low and the comparator stays in reset as at every decision
-* instant. CLK rises 1.7 ns before each line edge, about CLKC's delay, the decision and the
-* latch path at the typical corner.
-.param lead=1.7n
-Vclk clk_src 0 PULSE(0 {vdd} {first_a-lead-3*cycle} 100p 100p 1.9833n {cycle})
-xclkbuf clk_src 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__clkbuf_4
-Vconv conv 0 0
+* COMPARATOR CLOCK
+* CLKC stays low, so the comparator stays in reset as at every decision instant.
+Vclkc clkc_src 0 0
+xclkcbuf clkc_src 0 0 vdd_bench vdd_bench clkc sky130_fd_sc_hd__clkbuf_4
 
 * SAMPLE
 Vsample sample 0 PWL(0 0 {rise_a} 0 {rise_a+edge} {vdd} {hold_a} {vdd} {hold_a+edge} 0
 + {back} 0 {back+edge} {vdd} {hold_b} {vdd} {hold_b+edge} 0)
 
 * DRIVER LINES
-* Sampling state: a halves (even lines from 4) and lines 2 and 1 low, b halves high.
+* Every line is low in its sampling state, and the b halves' inverting cells keep their plates
+* at ground there.
 * Pattern A
 Vdp14 dp14 0 PWL(0 0 {da1} 0 {da1+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn13 dn13 0 PWL(0 {vdd} {da1} {vdd} {da1+edge} 0 {back} 0 {back+edge} {vdd})
+Vdn13 dn13 0 PWL(0 0 {da1} 0 {da1+edge} {vdd} {back} {vdd} {back+edge} 0)
 Vdn12 dn12 0 PWL(0 0 {da2} 0 {da2+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp11 dp11 0 PWL(0 {vdd} {da2} {vdd} {da2+edge} 0 {back} 0 {back+edge} {vdd})
+Vdp11 dp11 0 PWL(0 0 {da2} 0 {da2+edge} {vdd} {back} {vdd} {back+edge} 0)
 Vdp10 dp10 0 PWL(0 0 {da3} 0 {da3+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn9 dn9 0 PWL(0 {vdd} {da3} {vdd} {da3+edge} 0 {back} 0 {back+edge} {vdd})
+Vdn9 dn9 0 PWL(0 0 {da3} 0 {da3+edge} {vdd} {back} {vdd} {back+edge} 0)
 Vdn8 dn8 0 PWL(0 0 {da4} 0 {da4+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp7 dp7 0 PWL(0 {vdd} {da4} {vdd} {da4+edge} 0 {back} 0 {back+edge} {vdd})
+Vdp7 dp7 0 PWL(0 0 {da4} 0 {da4+edge} {vdd} {back} {vdd} {back+edge} 0)
 Vdp6 dp6 0 PWL(0 0 {da5} 0 {da5+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn5 dn5 0 PWL(0 {vdd} {da5} {vdd} {da5+edge} 0 {back} 0 {back+edge} {vdd})
+Vdn5 dn5 0 PWL(0 0 {da5} 0 {da5+edge} {vdd} {back} {vdd} {back+edge} 0)
 Vdn4 dn4 0 PWL(0 0 {da6} 0 {da6+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp3 dp3 0 PWL(0 {vdd} {da6} {vdd} {da6+edge} 0 {back} 0 {back+edge} {vdd})
+Vdp3 dp3 0 PWL(0 0 {da6} 0 {da6+edge} {vdd} {back} {vdd} {back+edge} 0)
 Vdp2 dp2 0 PWL(0 0 {da7} 0 {da7+edge} {vdd} {back} {vdd} {back+edge} 0)
 Vdn1 dn1 0 PWL(0 0 {da8} 0 {da8+edge} {vdd} {back} {vdd} {back+edge} 0)
 * Pattern B
 Vdn14 dn14 0 PWL(0 0 {db1} 0 {db1+edge} {vdd})
-Vdp13 dp13 0 PWL(0 {vdd} {db1} {vdd} {db1+edge} 0)
+Vdp13 dp13 0 PWL(0 0 {db1} 0 {db1+edge} {vdd})
 Vdp12 dp12 0 PWL(0 0 {db2} 0 {db2+edge} {vdd})
-Vdn11 dn11 0 PWL(0 {vdd} {db2} {vdd} {db2+edge} 0)
+Vdn11 dn11 0 PWL(0 0 {db2} 0 {db2+edge} {vdd})
 Vdn10 dn10 0 PWL(0 0 {db3} 0 {db3+edge} {vdd})
-Vdp9 dp9 0 PWL(0 {vdd} {db3} {vdd} {db3+edge} 0)
+Vdp9 dp9 0 PWL(0 0 {db3} 0 {db3+edge} {vdd})
 Vdp8 dp8 0 PWL(0 0 {db4} 0 {db4+edge} {vdd})
-Vdn7 dn7 0 PWL(0 {vdd} {db4} {vdd} {db4+edge} 0)
+Vdn7 dn7 0 PWL(0 0 {db4} 0 {db4+edge} {vdd})
 Vdn6 dn6 0 PWL(0 0 {db5} 0 {db5+edge} {vdd})
-Vdp5 dp5 0 PWL(0 {vdd} {db5} {vdd} {db5+edge} 0)
+Vdp5 dp5 0 PWL(0 0 {db5} 0 {db5+edge} {vdd})
 Vdp4 dp4 0 PWL(0 0 {db6} 0 {db6+edge} {vdd})
-Vdn3 dn3 0 PWL(0 {vdd} {db6} {vdd} {db6+edge} 0)
+Vdn3 dn3 0 PWL(0 0 {db6} 0 {db6+edge} {vdd})
 Vdn2 dn2 0 PWL(0 0 {db7} 0 {db7+edge} {vdd})
 Vdp1 dp1 0 PWL(0 0 {db8} 0 {db8+edge} {vdd})
 
 .control
 set num_threads=1
-* Device bypass, KLU and the looser tolerances halve the time of this deck and move no
-* step by more than 0.01 LSB against a run at a 20 ps step.
-option bypass=1 klu trtol=12 reltol=2e-3
+* Device bypass, KLU and the looser truncation tolerance cut the time of this deck to a
+* fifth and move no step or settled share by more than 0.01 LSB against a run at a 20 ps
+* step. Gear integration is used because the trapezoidal rule leaves the floating tops
+* ringing by 0.4 mV from step to step once nothing switches and the step grows to 1 ns.
+option bypass=1 klu trtol=12 method=gear
 
 * LOADED TOP CAPACITANCE
 * 1 A into one top while the other is held at vcm, as the array's weight bench holds it
