@@ -33,48 +33,49 @@ Xswn topn hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=
 * the second 01100110, and both return to the sampling state at 47.9 ns and 97.9 ns.
 * The PWL lines below are written by benches/generate/cdac_power_pwl.tcl.
 Vap14 ap14 0 PWL(0 0 13.883n 0 13.983n {vdd} 47.917n {vdd} 48.017n 0)
-Vap13 ap13 0 PWL(0 {vdd} 63.883n {vdd} 63.983n 0 97.917n 0 98.017n {vdd})
+Vap13 ap13 0 PWL(0 0 63.883n 0 63.983n {vdd} 97.917n {vdd} 98.017n 0)
 Vap12 ap12 0 PWL(0 0 68.050n 0 68.150n {vdd} 97.917n {vdd} 98.017n 0)
-Vap11 ap11 0 PWL(0 {vdd} 18.050n {vdd} 18.150n 0 47.917n 0 48.017n {vdd})
+Vap11 ap11 0 PWL(0 0 18.050n 0 18.150n {vdd} 47.917n {vdd} 48.017n 0)
 Vap10 ap10 0 PWL(0 0 22.217n 0 22.317n {vdd} 47.917n {vdd} 48.017n 0 72.217n 0 72.317n {vdd} 97.917n {vdd} 98.017n 0)
-Vap9 ap9 0 PWL(0 {vdd})
+Vap9 ap9 0 PWL(0 0)
 Vap8 ap8 0 PWL(0 0)
-Vap7 ap7 0 PWL(0 {vdd} 26.383n {vdd} 26.483n 0 47.917n 0 48.017n {vdd} 76.383n {vdd} 76.483n 0 97.917n 0 98.017n {vdd})
+Vap7 ap7 0 PWL(0 0 26.383n 0 26.483n {vdd} 47.917n {vdd} 48.017n 0 76.383n 0 76.483n {vdd} 97.917n {vdd} 98.017n 0)
 Vap6 ap6 0 PWL(0 0 30.550n 0 30.650n {vdd} 47.917n {vdd} 48.017n 0)
-Vap5 ap5 0 PWL(0 {vdd} 80.550n {vdd} 80.650n 0 97.917n 0 98.017n {vdd})
+Vap5 ap5 0 PWL(0 0 80.550n 0 80.650n {vdd} 97.917n {vdd} 98.017n 0)
 Vap4 ap4 0 PWL(0 0 84.717n 0 84.817n {vdd} 97.917n {vdd} 98.017n 0)
-Vap3 ap3 0 PWL(0 {vdd} 34.717n {vdd} 34.817n 0 47.917n 0 48.017n {vdd})
+Vap3 ap3 0 PWL(0 0 34.717n 0 34.817n {vdd} 47.917n {vdd} 48.017n 0)
 Vap2 ap2 0 PWL(0 0 38.883n 0 38.983n {vdd} 47.917n {vdd} 48.017n 0)
 Vap1 ap1 0 PWL(0 0 93.050n 0 93.150n {vdd} 97.917n {vdd} 98.017n 0)
 Van14 an14 0 PWL(0 0 63.883n 0 63.983n {vdd} 97.917n {vdd} 98.017n 0)
-Van13 an13 0 PWL(0 {vdd} 13.883n {vdd} 13.983n 0 47.917n 0 48.017n {vdd})
+Van13 an13 0 PWL(0 0 13.883n 0 13.983n {vdd} 47.917n {vdd} 48.017n 0)
 Van12 an12 0 PWL(0 0 18.050n 0 18.150n {vdd} 47.917n {vdd} 48.017n 0)
-Van11 an11 0 PWL(0 {vdd} 68.050n {vdd} 68.150n 0 97.917n 0 98.017n {vdd})
+Van11 an11 0 PWL(0 0 68.050n 0 68.150n {vdd} 97.917n {vdd} 98.017n 0)
 Van10 an10 0 PWL(0 0)
-Van9 an9 0 PWL(0 {vdd} 22.217n {vdd} 22.317n 0 47.917n 0 48.017n {vdd} 72.217n {vdd} 72.317n 0 97.917n 0 98.017n {vdd})
+Van9 an9 0 PWL(0 0 22.217n 0 22.317n {vdd} 47.917n {vdd} 48.017n 0 72.217n 0 72.317n {vdd} 97.917n {vdd} 98.017n 0)
 Van8 an8 0 PWL(0 0 26.383n 0 26.483n {vdd} 47.917n {vdd} 48.017n 0 76.383n 0 76.483n {vdd} 97.917n {vdd} 98.017n 0)
-Van7 an7 0 PWL(0 {vdd})
+Van7 an7 0 PWL(0 0)
 Van6 an6 0 PWL(0 0 80.550n 0 80.650n {vdd} 97.917n {vdd} 98.017n 0)
-Van5 an5 0 PWL(0 {vdd} 30.550n {vdd} 30.650n 0 47.917n 0 48.017n {vdd})
+Van5 an5 0 PWL(0 0 30.550n 0 30.650n {vdd} 47.917n {vdd} 48.017n 0)
 Van4 an4 0 PWL(0 0 34.717n 0 34.817n {vdd} 47.917n {vdd} 48.017n 0)
-Van3 an3 0 PWL(0 {vdd} 84.717n {vdd} 84.817n 0 97.917n 0 98.017n {vdd})
+Van3 an3 0 PWL(0 0 84.717n 0 84.817n {vdd} 97.917n {vdd} 98.017n 0)
 Van2 an2 0 PWL(0 0 88.883n 0 88.983n {vdd} 97.917n {vdd} 98.017n 0)
 Van1 an1 0 PWL(0 0 43.050n 0 43.150n {vdd} 47.917n {vdd} 48.017n 0)
 
 * KIT BUFFERS
-* Zero-volt sources sense the charge that each driver input draws from its buffer.
-Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_16
-Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__buf_16
+* The cells of sar9_analog, line by line. Zero-volt sources sense the charge that each driver
+* input draws from its cell.
+Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_12
+Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__bufinv_16
 Xbp12 ap12 0 0 vdd vdd yp12 sky130_fd_sc_hd__buf_8
-Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__buf_8
+Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__bufinv_8
 Xbp10 ap10 0 0 vdd vdd yp10 sky130_fd_sc_hd__buf_4
-Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__buf_4
+Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__bufinv_8
 Xbp8 ap8 0 0 vdd vdd yp8 sky130_fd_sc_hd__buf_2
-Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__buf_2
+Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__inv_2
 Xbp6 ap6 0 0 vdd vdd yp6 sky130_fd_sc_hd__buf_1
-Xbp5 ap5 0 0 vdd vdd yp5 sky130_fd_sc_hd__buf_1
+Xbp5 ap5 0 0 vdd vdd yp5 sky130_fd_sc_hd__inv_1
 Xbp4 ap4 0 0 vdd vdd yp4 sky130_fd_sc_hd__buf_1
-Xbp3 ap3 0 0 vdd vdd yp3 sky130_fd_sc_hd__buf_1
+Xbp3 ap3 0 0 vdd vdd yp3 sky130_fd_sc_hd__inv_1
 Xbp2 ap2 0 0 vdd vdd yp2 sky130_fd_sc_hd__buf_1
 Xbp1 ap1 0 0 vdd vdd yp1 sky130_fd_sc_hd__buf_1
 Vsp14 yp14 inp14 0
@@ -91,18 +92,18 @@ Vsp4 yp4 inp4 0
 Vsp3 yp3 inp3 0
 Vsp2 yp2 inp2 0
 Vsp1 yp1 inp1 0
-Xbn14 an14 0 0 vdd vdd yn14 sky130_fd_sc_hd__buf_16
-Xbn13 an13 0 0 vdd vdd yn13 sky130_fd_sc_hd__buf_16
+Xbn14 an14 0 0 vdd vdd yn14 sky130_fd_sc_hd__buf_12
+Xbn13 an13 0 0 vdd vdd yn13 sky130_fd_sc_hd__bufinv_16
 Xbn12 an12 0 0 vdd vdd yn12 sky130_fd_sc_hd__buf_8
-Xbn11 an11 0 0 vdd vdd yn11 sky130_fd_sc_hd__buf_8
+Xbn11 an11 0 0 vdd vdd yn11 sky130_fd_sc_hd__bufinv_8
 Xbn10 an10 0 0 vdd vdd yn10 sky130_fd_sc_hd__buf_4
-Xbn9 an9 0 0 vdd vdd yn9 sky130_fd_sc_hd__buf_4
+Xbn9 an9 0 0 vdd vdd yn9 sky130_fd_sc_hd__bufinv_8
 Xbn8 an8 0 0 vdd vdd yn8 sky130_fd_sc_hd__buf_2
-Xbn7 an7 0 0 vdd vdd yn7 sky130_fd_sc_hd__buf_2
+Xbn7 an7 0 0 vdd vdd yn7 sky130_fd_sc_hd__inv_2
 Xbn6 an6 0 0 vdd vdd yn6 sky130_fd_sc_hd__buf_1
-Xbn5 an5 0 0 vdd vdd yn5 sky130_fd_sc_hd__buf_1
+Xbn5 an5 0 0 vdd vdd yn5 sky130_fd_sc_hd__inv_1
 Xbn4 an4 0 0 vdd vdd yn4 sky130_fd_sc_hd__buf_1
-Xbn3 an3 0 0 vdd vdd yn3 sky130_fd_sc_hd__buf_1
+Xbn3 an3 0 0 vdd vdd yn3 sky130_fd_sc_hd__inv_1
 Xbn2 an2 0 0 vdd vdd yn2 sky130_fd_sc_hd__buf_1
 Xbn1 an1 0 0 vdd vdd yn1 sky130_fd_sc_hd__buf_1
 Vsn14 yn14 inn14 0

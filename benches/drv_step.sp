@@ -29,7 +29,8 @@ Xswp topp hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 
 Xswn topn hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DRIVER INPUTS
-* Sampling state: a halves and monotonic lines at VREF (input low), b halves at ground (input high).
+* Sampling state: every cell input low, so the a halves and monotonic lines sit at VREF and
+* the b halves, behind their inverting cells, at ground.
 * At 2 ns the a half of line 14 falls on the P side and the b half of line 13 rises on the N side.
 * At 10.5 ns every P line goes to ground, and at 14 ns every P line goes to VREF.
 .param tr = 100p
@@ -37,37 +38,37 @@ Xswn topn hold vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 
 .param t2 = 10.5n
 .param t3 = 14n
 Vap14 ap14 0 PWL(0 0 {t1} 0 {t1+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vap13 ap13 0 PWL(0 {vdd} {t2} {vdd} {t3} {vdd} {t3+tr} 0)
+Vap13 ap13 0 PWL(0 0 {t2} 0 {t3} 0 {t3+tr} {vdd})
 Vap12 ap12 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vap11 ap11 0 PWL(0 {vdd} {t2} {vdd} {t3} {vdd} {t3+tr} 0)
+Vap11 ap11 0 PWL(0 0 {t2} 0 {t3} 0 {t3+tr} {vdd})
 Vap10 ap10 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vap9 ap9 0 PWL(0 {vdd} {t2} {vdd} {t3} {vdd} {t3+tr} 0)
+Vap9 ap9 0 PWL(0 0 {t2} 0 {t3} 0 {t3+tr} {vdd})
 Vap8 ap8 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vap7 ap7 0 PWL(0 {vdd} {t2} {vdd} {t3} {vdd} {t3+tr} 0)
+Vap7 ap7 0 PWL(0 0 {t2} 0 {t3} 0 {t3+tr} {vdd})
 Vap6 ap6 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vap5 ap5 0 PWL(0 {vdd} {t2} {vdd} {t3} {vdd} {t3+tr} 0)
+Vap5 ap5 0 PWL(0 0 {t2} 0 {t3} 0 {t3+tr} {vdd})
 Vap4 ap4 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vap3 ap3 0 PWL(0 {vdd} {t2} {vdd} {t3} {vdd} {t3+tr} 0)
+Vap3 ap3 0 PWL(0 0 {t2} 0 {t3} 0 {t3+tr} {vdd})
 Vap2 ap2 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
 Vap1 ap1 0 PWL(0 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Van13 an13 0 PWL(0 {vdd} {t1} {vdd} {t1+tr} 0)
+Van13 an13 0 PWL(0 0 {t1} 0 {t1+tr} {vdd})
 Vlow alow 0 0
-Vhigh ahigh 0 {vdd}
 
 * KIT BUFFERS
-* Zero-volt sources sense the charge that each P-side driver input draws.
-Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_16
-Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__buf_16
+* The cells of sar9_analog, line by line. Zero-volt sources sense the charge that each P-side
+* driver input draws.
+Xbp14 ap14 0 0 vdd vdd yp14 sky130_fd_sc_hd__buf_12
+Xbp13 ap13 0 0 vdd vdd yp13 sky130_fd_sc_hd__bufinv_16
 Xbp12 ap12 0 0 vdd vdd yp12 sky130_fd_sc_hd__buf_8
-Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__buf_8
+Xbp11 ap11 0 0 vdd vdd yp11 sky130_fd_sc_hd__bufinv_8
 Xbp10 ap10 0 0 vdd vdd yp10 sky130_fd_sc_hd__buf_4
-Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__buf_4
+Xbp9 ap9 0 0 vdd vdd yp9 sky130_fd_sc_hd__bufinv_8
 Xbp8 ap8 0 0 vdd vdd yp8 sky130_fd_sc_hd__buf_2
-Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__buf_2
+Xbp7 ap7 0 0 vdd vdd yp7 sky130_fd_sc_hd__inv_2
 Xbp6 ap6 0 0 vdd vdd yp6 sky130_fd_sc_hd__buf_1
-Xbp5 ap5 0 0 vdd vdd yp5 sky130_fd_sc_hd__buf_1
+Xbp5 ap5 0 0 vdd vdd yp5 sky130_fd_sc_hd__inv_1
 Xbp4 ap4 0 0 vdd vdd yp4 sky130_fd_sc_hd__buf_1
-Xbp3 ap3 0 0 vdd vdd yp3 sky130_fd_sc_hd__buf_1
+Xbp3 ap3 0 0 vdd vdd yp3 sky130_fd_sc_hd__inv_1
 Xbp2 ap2 0 0 vdd vdd yp2 sky130_fd_sc_hd__buf_1
 Xbp1 ap1 0 0 vdd vdd yp1 sky130_fd_sc_hd__buf_1
 Vsp14 yp14 inp14 0
@@ -84,18 +85,18 @@ Vsp4 yp4 inp4 0
 Vsp3 yp3 inp3 0
 Vsp2 yp2 inp2 0
 Vsp1 yp1 inp1 0
-Xbn14 alow 0 0 vdd vdd inn14 sky130_fd_sc_hd__buf_16
-Xbn13 an13 0 0 vdd vdd inn13 sky130_fd_sc_hd__buf_16
+Xbn14 alow 0 0 vdd vdd inn14 sky130_fd_sc_hd__buf_12
+Xbn13 an13 0 0 vdd vdd inn13 sky130_fd_sc_hd__bufinv_16
 Xbn12 alow 0 0 vdd vdd inn12 sky130_fd_sc_hd__buf_8
-Xbn11 ahigh 0 0 vdd vdd inn11 sky130_fd_sc_hd__buf_8
+Xbn11 alow 0 0 vdd vdd inn11 sky130_fd_sc_hd__bufinv_8
 Xbn10 alow 0 0 vdd vdd inn10 sky130_fd_sc_hd__buf_4
-Xbn9 ahigh 0 0 vdd vdd inn9 sky130_fd_sc_hd__buf_4
+Xbn9 alow 0 0 vdd vdd inn9 sky130_fd_sc_hd__bufinv_8
 Xbn8 alow 0 0 vdd vdd inn8 sky130_fd_sc_hd__buf_2
-Xbn7 ahigh 0 0 vdd vdd inn7 sky130_fd_sc_hd__buf_2
+Xbn7 alow 0 0 vdd vdd inn7 sky130_fd_sc_hd__inv_2
 Xbn6 alow 0 0 vdd vdd inn6 sky130_fd_sc_hd__buf_1
-Xbn5 ahigh 0 0 vdd vdd inn5 sky130_fd_sc_hd__buf_1
+Xbn5 alow 0 0 vdd vdd inn5 sky130_fd_sc_hd__inv_1
 Xbn4 alow 0 0 vdd vdd inn4 sky130_fd_sc_hd__buf_1
-Xbn3 ahigh 0 0 vdd vdd inn3 sky130_fd_sc_hd__buf_1
+Xbn3 alow 0 0 vdd vdd inn3 sky130_fd_sc_hd__inv_1
 Xbn2 alow 0 0 vdd vdd inn2 sky130_fd_sc_hd__buf_1
 Xbn1 alow 0 0 vdd vdd inn1 sky130_fd_sc_hd__buf_1
 

@@ -65,21 +65,64 @@ Operation
 Each conversion takes 12 cycles of CLK. SAMPLE is high for three cycles
 (12.5 ns), from the falling edge that ends the previous conversion, while the
 *a* halves and the monotonic capacitors sit at VREF and the *b* halves at
-ground. SAMPLE falls half a cycle before the first decision. The comparator
-clock CLKC is CLK gated by the conversion, so it rises nine times, once a
-decision. Each decision sets a latch in the controller that switches the
-drivers at once, and the DAC settles until the next CLKC rise. CODE is loaded
-at the falling edge that ends the conversion, and DONE rises half a cycle
-later.
+ground. SAMPLE falls half a cycle before the first decision. The controller
+gates CLK into the comparator clock CLKC, which rises nine times, once a
+decision. Each decision passes through one latch in the controller, open
+while CLK is high in that decision, straight to its DAC lines, and the DAC
+settles until the next CLKC rise. At the falling edge where SAMPLE rises the
+line latches are copied and cleared, so the drivers return to their sampling
+state as tracking starts. CODE loads a cycle later, at the next falling edge,
+and DONE rises half a cycle after that.
 
 .. figure:: timing.png
 
-   One conversion of the model at tt (``make datasheet-plots``). The code
+   One conversion of the model at tt, each controller output drawn at the
+   routed flow's typical-corner delay (``make datasheet-plots``). The code
    shown is the previous conversion's until CODE changes.
 
 After RST_N rises the controller holds SAMPLE low for at least one cycle with
 the drivers in their sampling state, so the bootstrap capacitors charge, and
 then samples for three full cycles.
+
+The controller's outputs leave at these delays in its routed layout, from the
+flow bench (``signoff sim`` of flow on 2026-12-21, OpenSTA on the routed
+netlist with its parasitics and no derate). Each is counted from the CLK edge
+at the controller's clock pin. A DAC line follows its comparator output
+through one latch. The benches take the slow figures at 1.7 V, the typical
+ones at 1.8 V and the fast ones at 1.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Output, from
+     - ss_n40C_1v60 (ns)
+     - tt_025C_1v80 (ns)
+     - ff_n40C_1v95 (ns)
+   * - Line latch clock pins, from CLK rising
+     - 0.876
+     - 0.456
+     - 0.307
+   * - CLKC rising, from CLK rising
+     - 0.928
+     - 0.483
+     - 0.319
+   * - SAMPLE falling, from CLK falling
+     - 1.679
+     - 0.799
+     - 0.529
+   * - DAC line rising, from OUTP or OUTN
+     - 0.980
+     - 0.433
+     - 0.261
+   * - CODE, latest bit, from CLK falling
+     - 2.379
+     - 1.146
+     - 0.757
+   * - DONE rising, from CLK rising
+     - 1.526
+     - 0.768
+     - 0.506
 
 Specification
 -------------

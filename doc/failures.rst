@@ -414,3 +414,16 @@ Clock gate enable behind a 28-load register
   took 1.44 ns into that load before a buffer.
 - Fix: the line latches clear from a register of their own, and CONV drives
   only the gate and the decision logic.
+
+Settling figure read the comparator's own kickback
+--------------------------------------------------
+
+- Seen: dc8's settled_lsb was 0.224 LSB at ff_cold against its 0.25 LSB
+  limit, with the drivers as they were and with every smaller size tried.
+- Cause: the window closed at CLKC's 50 % point, and at ff_cold the top
+  difference moves by about 0.3 LSB on the first 90 ps of CLKC's own edge,
+  as the comparator starts to decide. In the 0.3 ns before the edge begins
+  it moved by 0.018 LSB.
+- Fix: the window closes where CLKC reaches a tenth of the supply, so it
+  holds the DAC's settling, the reference's recovery and the kickback of the
+  previous decision, and not the edge that starts this one.

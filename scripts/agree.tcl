@@ -32,7 +32,7 @@ blocks::kit_cells $kit [list [file join $root spice sar9_analog.spice] \
     {*}[lmap name {dc8.sp sar9_harness.spice sar9_controller.spice} {file join $folder $name}]]
 blocks::wrap $folder agree_dc8 "sar9 agree: the dc8 deck on transistors" \
     [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit [file join $folder dc8.sp]]
-blocks::simulate $folder agree_dc8 {dc8_events.txt dc8_inputs.txt}
+blocks::simulate $folder agree_dc8 {dc8_events.txt dc8_inputs.txt dc8_tops.txt dc8_latches.txt}
 if {[catch {exec tclsh [file join $root scripts dc8_post.tcl] $folder 2>@1} post]} {
     error "the dc8 post failed: $post"
 }

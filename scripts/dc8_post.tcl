@@ -39,7 +39,10 @@ if {[catch {
   set tops [::sar9::read_table [file join $folder dc8_tops.txt]]
   ::sar9::require_columns $tops supply
   set level [expr {[lindex [dict get $tops supply] 0] / 2.0}]
-  set settled [::sar9::settled $tops $level $settle_window 2 $decisions $gap $decisions]
+  # The window closes where CLKC leaves ground, at a tenth of the supply. The
+  # comparator's own kickback on the rest of the edge comes after it has
+  # begun to decide and is no settling of the DAC.
+  set settled [::sar9::settled $tops [expr {$level / 5.0}] $settle_window 2 $decisions $gap $decisions]
   set lead [::sar9::sample_lead $tops $level]
 
   # FIGURES

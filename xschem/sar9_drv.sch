@@ -7,15 +7,23 @@ E {}
 T {DAC BOTTOM-PLATE DRIVERS} -200 -310 0 0 0.4 0.4 {}
 T {Pull-ups are pfet_01v8_lvt at L 0.35 with the n-well at VREF, because a pfet_01v8 has almost no overdrive from a 0.9 V source
 when slow and cold. Every inverter is scaled with its capacitor, so all bottom plates share one time constant. The tops couple
-every plate to the others, and a slow small line would hold the large step back.} -200 -250 0 0 0.25 0.25 {}
+every plate to the others, and a slow small line would hold the large step back. The a halves' pull-ups only hold their plates
+at VREF while a conversion runs, yet 100 um on the a halves against 160 um on the b halves took 1.61 ns at ss_cold, and 160 um on both 1.26 ns.} -200 -250 0 0 0.25 0.25 {}
 T {CWOUT14 to CWOUT1 (3 fF each) are the estimated route from each driver to the DAC array.
 The array's own bottom plate to substrate comes from its extraction.} 2880 -250 0 0 0.25 0.25 {}
 
 T {line 14, 64 Cu, half a
-pull-up 200/0.35, sized for the window that the
-controller's flow-timed path leaves at ss_cold
-(80 um took 1.84 ns to 1/4 LSB, 40 um 2.78 ns)
-pull-down 30/0.15 sees a 1.8 V gate, not the limit} -150 270 0 0 0.25 0.25 {}
+pull-up 140/0.35 settles the largest step to
+1/4 LSB in 1.28 ns at ss_cold, inside the 1.3 ns
+budget (130 um took 1.31 ns). 200/0.35 with a
+30/0.15 pull-down took 1.25 ns for 10 % more DAC
+power. Fingers near 10 um wide settle 20 ps
+sooner than fingers of 5 um.
+pull-down 36/0.15 in 6 um fingers holds the plates
+against the comparator's kick at ff_cold, where
+the tops move 0.198 LSB in the 0.3 ns up to
+CLKC's 50 % point (30 um gave 0.216 LSB, and
+36 um in 3 um fingers 0.212)} -150 270 0 0 0.25 0.25 {}
 T {line 13, 64 Cu, half b
 sized as line 14} 330 270 0 0 0.25 0.25 {}
 T {line 12, 32 Cu, half a
@@ -399,59 +407,59 @@ C {devices/opin.sym} 5480 70 0 0 {name=p29 lab=OUT[3]}
 C {devices/opin.sym} 5960 70 0 0 {name=p30 lab=OUT[2]}
 C {devices/opin.sym} 6440 70 0 0 {name=p31 lab=OUT[1]}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP14 L=0.35 W=200 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN14 L=0.15 W=30 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP14 L=0.35 W=140 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN14 L=0.15 W=36 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 150 140 0 0 {name=CWOUT14 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=MP13 L=0.35 W=200 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=MN13 L=0.15 W=30 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=MP13 L=0.35 W=140 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=MN13 L=0.15 W=36 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 630 140 0 0 {name=CWOUT13 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MP12 L=0.35 W=100 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 960 140 0 0 {name=MN12 L=0.15 W=15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MP12 L=0.35 W=70 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 140 0 0 {name=MN12 L=0.15 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 1110 140 0 0 {name=CWOUT12 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP11 L=0.35 W=100 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 140 0 0 {name=MN11 L=0.15 W=15 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP11 L=0.35 W=70 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 140 0 0 {name=MN11 L=0.15 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 1590 140 0 0 {name=CWOUT11 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=MP10 L=0.35 W=50 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 140 0 0 {name=MN10 L=0.15 W=7.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 0 0 0 {name=MP10 L=0.35 W=35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 140 0 0 {name=MN10 L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 2070 140 0 0 {name=CWOUT10 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MP9 L=0.35 W=50 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 140 0 0 {name=MN9 L=0.15 W=7.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MP9 L=0.35 W=35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 140 0 0 {name=MN9 L=0.15 W=9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 2550 140 0 0 {name=CWOUT9 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 0 0 0 {name=MP8 L=0.35 W=25 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 140 0 0 {name=MN8 L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 0 0 0 {name=MP8 L=0.35 W=17.6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 140 0 0 {name=MN8 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 3030 140 0 0 {name=CWOUT8 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 0 0 0 {name=MP7 L=0.35 W=25 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 140 0 0 {name=MN7 L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 0 0 0 {name=MP7 L=0.35 W=17.6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 140 0 0 {name=MN7 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 3510 140 0 0 {name=CWOUT7 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 0 0 0 {name=MP6 L=0.35 W=12.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 140 0 0 {name=MN6 L=0.15 W=1.875 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 0 0 0 {name=MP6 L=0.35 W=8.8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 140 0 0 {name=MN6 L=0.15 W=2.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 3990 140 0 0 {name=CWOUT6 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 0 0 0 {name=MP5 L=0.35 W=12.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 140 0 0 {name=MN5 L=0.15 W=1.875 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 0 0 0 {name=MP5 L=0.35 W=8.8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 140 0 0 {name=MN5 L=0.15 W=2.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 4470 140 0 0 {name=CWOUT5 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 0 0 0 {name=MP4 L=0.35 W=6.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 0 0 0 {name=MP4 L=0.35 W=4.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 140 0 0 {name=MN4 L=0.15 W=1.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 4950 140 0 0 {name=CWOUT4 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 0 0 0 {name=MP3 L=0.35 W=6.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 0 0 0 {name=MP3 L=0.35 W=4.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5280 140 0 0 {name=MN3 L=0.15 W=1.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 5430 140 0 0 {name=CWOUT3 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5760 0 0 0 {name=MP2 L=0.35 W=6.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5760 0 0 0 {name=MP2 L=0.35 W=4.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5760 140 0 0 {name=MN2 L=0.15 W=1.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 5910 140 0 0 {name=CWOUT2 value=3f m=1}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 0 0 0 {name=MP1 L=0.35 W=3.125 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6240 0 0 0 {name=MP1 L=0.35 W=2.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6240 140 0 0 {name=MN1 L=0.15 W=1.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} 6390 140 0 0 {name=CWOUT1 value=3f m=1}
 

@@ -6,27 +6,29 @@ bootstrapped switches. The six largest capacitors of each side are split in half
 decision one half falls on the higher side while its twin rises on the lower side, so the two tops
 move by equal and opposite steps and the comparator's input common mode stays fixed. Inverter
 drivers supplied from the reference switch the bottom plates, a dynamic comparator (integrating
-preamplifier and StrongARM latch) decides, and a synchronous SystemVerilog controller with a
-latch for each decision, open while its decision is taken, drives the DAC directly.
+preamplifier and StrongARM latch) decides, and a synchronous SystemVerilog controller closes the
+loop through one latch for each DAC line, whose D is the comparator output. The controller also
+gates the comparator's clock CLKC on the same clock tree as those latches.
 
 Every analog block is a transistor-level schematic on the sky130A PDK, and the DAC unit array is
 also drawn in Magic. The converter's benches simulate that array's extraction. The controller runs
 inside ngspice through d_cosim with Verilator, goes through the stock OpenROAD flow on sky130hd,
-and has a self-checking testbench and a reset test. A real-number SystemVerilog model around the
-controller's RTL, fed by block runs at each corner and mismatch sample, gives DNL, INL and SNDR.
-`doc/datasheet.rst` is the datasheet.
+and has a self-checking testbench and a reset test. The benches take each controller output at
+the delay that the routed flow gives for it at the matching Liberty corner. A real-number
+SystemVerilog model around the controller's RTL, fed by block runs at each corner and mismatch
+sample, gives DNL, INL and SNDR. `doc/datasheet.rst` is the datasheet.
 
 ## Block diagram
 
 ```
 VINP ─100Ω─[sar9_bootsw]─ TOPP ─┐                           ┌────────────────────┐
                                 ├─[sar9_comp]─ OUTP, OUTN ──┤ sar_ctrl           ├─ CODE[8:0], DONE
-VINN ─100Ω─[sar9_bootsw]─ TOPN ─┘      ▲                    │ (d_cosim, benches) │
-              ▲ SAMPLE      │          └─ CLKC = CLK and CONV ◄──────────────────┤
-              │             │                                └──┬────────────────┘
-              │      [sar9_cdac]  2 x 255 Cu                    │ DP[14:1], DN[14:1]
-              │             │ bottom plates                     │
-              │      [sar9_drv] x 2 ◄── kit buffers ◄───────────┘
+VINN ─100Ω─[sar9_bootsw]─ TOPN ─┘      ▲                    │ (d_cosim, benches) │◄─ CLK, RST_N
+              ▲ SAMPLE      │          └─ CLKC ─────────────┤ clock gate inside  │
+              │             │                               └──┬─────────────────┘
+              │      [sar9_cdac]  2 x 255 Cu                   │ DP[14:1], DN[14:1], one latch each
+              │             │ bottom plates                    │
+              │      [sar9_drv] x 2 ◄── kit buffers, inverting on the b halves
 VREF ─10Ω─[sar9_decap]──────┘ supply of the drivers
 ```
 
@@ -134,6 +136,10 @@ gnuplot (Debian's gnuplot-nox) and ImageMagick, both outside CI.
 - `make model` builds the real-number model in Verilator (`build/model/model_run`), which the
   model and agree benches run. `make logic` runs the controller's testbench and reset test, and
   `make flow` its OpenROAD flow, as their benches do.
+- `make ctrl-delays` runs the flow and writes `benches/ctrl_delays.spice`, the controller's
+  delays that every bench takes, from its figures. The flow bench fails while the committed file
+  differs from its own run, so this follows every change to the RTL, the SDC or the flow's
+  configuration.
 - `make spectrum` runs the whole converter on transistors with a 64-conversion near-Nyquist sine
   at tt (about 45 CPU minutes, outside CI), and the model on the same record.
 
