@@ -203,6 +203,12 @@ proc blocks::settled_level {rows column end lsb} {
         return [list $y3 0]
     }
     set early [expr {$y2 - $y1}]
+
+    # A top that has turned back is ringing about its final level, and its
+    # last movement bounds the error
+    if {$early != 0 && $late / $early < 0 && abs($late) <= 0.1 * $lsb} {
+        return [list $y3 0]
+    }
     if {$early == 0 || $late / $early <= 0 || $late / $early >= 0.9} {
         error [format "the top moves by %.3f mV and then %.3f mV over the last 1 ns of its slot, which is no settling" \
             [expr {$early * 1e3}] [expr {$late * 1e3}]]

@@ -131,6 +131,40 @@ test blocks-dac-5b {a top that ramps at the end of its slot is refused} -body {
     blocks::dac_steps $ramped $schedule 1.2e-9 0.9
 } -returnCodes error -match glob -result {the top moves by * and then * over the last 1 ns of its slot, which is no settling: P top, decision 1 of pattern A}
 
+test blocks-dac-5c {a top that turns back by less than a tenth of an LSB is taken where it ends} -body {
+    set rows [dac_rows $schedule 0.3e-9 {0 0}]
+    lassign [lindex $schedule 0] pattern decision start middle end
+    set rung {}
+    foreach row $rows {
+        lassign $row time top_p
+        if {$time > $end - 1.0e-9 && $time <= $end - 0.5e-9} {
+            lset row 1 [expr {$top_p + ($time - ($end - 1.0e-9)) * 0.5e6}]
+        } elseif {$time > $end - 0.5e-9 && $time <= $end} {
+            lset row 1 [expr {$top_p + 0.25e-3 - ($time - ($end - 0.5e-9)) * 0.2e6}]
+        }
+        lappend rung $row
+    }
+    set result [blocks::dac_steps $rung $schedule 1.2e-9 0.9]
+    set ends [expr {[blocks::value_at $rung 1 $end] - [blocks::value_at $rung 1 $start]}]
+    list [near [dict get $result step_p_14] $ends 1e-7] [dict get $result extrapolated_levels]
+} -result {1 0}
+
+test blocks-dac-5d {a top that turns back by more than a tenth of an LSB is refused} -body {
+    set rows [dac_rows $schedule 0.3e-9 {0 0}]
+    lassign [lindex $schedule 0] pattern decision start middle end
+    set rung {}
+    foreach row $rows {
+        lassign $row time top_p
+        if {$time > $end - 1.0e-9 && $time <= $end - 0.5e-9} {
+            lset row 1 [expr {$top_p + ($time - ($end - 1.0e-9)) * 4e6}]
+        } elseif {$time > $end - 0.5e-9 && $time <= $end} {
+            lset row 1 [expr {$top_p + 2e-3 - ($time - ($end - 0.5e-9)) * 2e6}]
+        }
+        lappend rung $row
+    }
+    blocks::dac_steps $rung $schedule 1.2e-9 0.9
+} -returnCodes error -match glob -result {the top moves by * and then * over the last 1 ns of its slot, which is no settling: P top, decision 1 of pattern A}
+
 test blocks-dac-6 {a top that moves where only the other side switches is refused} -body {
     set rows [dac_rows $schedule 0.3e-9 {0 0}]
     set moved [lmap row $rows {
