@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and a second review of
-the plan added three cases later (R2). Reviews of the design as it was built added six
-more (RV). Each finding below gives the failing case, its severity, the fix and
-the test or run that covers it. Figures name the run that made them.
+the plan added three cases later (R2). Reviews of the design as it was built
+added nine more (RV), and the review of the restructured decision loop and the
+gain steps added R3. Each finding below gives the failing case, its severity,
+the fix and the test or run that covers it. Figures name the run that made
+them.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +23,12 @@ the test or run that covers it. Figures name the run that made them.
      - Breaks linearity, monotonic and cm_move at ss_cold.
      - Pull-ups are pfet_01v8_lvt at L = 0.35 um with the n-well at VREF,
        sized at ss_cold with cap high. No parallel nfet, since sar9_drv has no
-       VDD port. Since the controller's flow-timed path (DR-2) they are
-       200 um on line 14.
+       VDD port. They are 140 um on line 14 since the loop of RV-7.
      - ``make drv-step``. drv_step at ss_cold settles the largest step to
-       1/4 LSB in 1.26 ns (``make -j8`` of drv_step on 2026-12-21, drivers as
-       schematic, array extracted). The first cut with 40 um pull-ups took
-       2.78 ns and the 80 um drivers 1.84 ns.
+       1/4 LSB in 1.28 ns (``signoff sim`` of drv_step on 2026-12-21,
+       drivers as schematic, array extracted). The first cut with 40 um
+       pull-ups took 2.78 ns, the 80 um drivers 1.84 ns and the 200 um
+       drivers of RV-5 1.26 ns.
    * - DR-2
      - A decision captured by a register leaves only the low half cycle for
        the DAC to settle.
@@ -35,16 +37,10 @@ the test or run that covers it. Figures name the run that made them.
        comparator's return-to-zero outputs while a registered one-hot pointer
        selects the bit, and drive the DAC at once.
      - dc8 at every corner, with the inner inputs of R2-1, and the flow
-       bench's timing of the latch path. The stock OpenROAD flow puts the
-       path from OUTN to a DAC line at 2.481 ns at ss_n40C_1v60 with the
-       5 % derate (flow attempt 2, 2026-12-20), against the 0.6 ns of the
-       plan's budget and the 1.07 ns estimate the benches had. The benches
-       now carry that path at every corner. dc8 at ss_cold then gave
-       4.598 LSB with the 80 um drivers, and gives 0.408 LSB with the
-       drivers of DR-1 at 2.5 times that width (``signoff sim`` on
-       2026-12-21): the comparator takes 0.40 ns, the logic 2.79 ns from
-       OUTN to the line 14 gate, and the drivers settle in 1.26 ns. The
-       flow's setup slack stays negative (flow_setup, on the pending list).
+       bench's timing of the latch path. The first flow runs put the path
+       at 2.48 to 2.55 ns at ss_n40C_1v60 (RV-5). Since RV-7 it is one latch,
+       1.029 ns with the 5 % derate, and the benches carry the flow's own
+       delays.
    * - DR-3
      - Evenly spaced dc8 inputs sit far from the major transitions, so an
        unsettled step changes no code, and a model with settled weights
@@ -250,7 +246,9 @@ the test or run that covers it. Figures name the run that made them.
        0.531 LSB at ss_hot. The decap count was chosen from 2-sample model
        runs at ss_hot and ss_cold: 23 plates gave 0.78 and 0.58 LSB, 16
        plates with wider drivers 0.62 and 0.64, 12 plates 0.56 and 0.44, and
-       10 plates 0.52 and 0.44.
+       10 plates 0.52 and 0.44. RV-7 replaces all of this: the loop is
+       one latch, the flow closes (attempt 6), and the drivers and decap
+       were sized again for the time it gives back.
    * - RV-6
      - The set-only bit latches put OUTP and OUTN on their enables. When CONV
        rose, each latch's D rose before its enable closed, a race with
@@ -263,3 +261,99 @@ the test or run that covers it. Figures name the run that made them.
        slow corner in attempt 5), the logic bench and ctrl_unresolved, whose
        comparator pulses now last until after CLK falls as the comparator's
        do.
+   * - RV-7
+     - The benches did not carry the flow's own delays. With SAMPLE and CONV
+       arriving 2.18 and 2.47 ns after CLK fell, as the flow put them at
+       ss_n40C_1v60, dc8 at ss_cold gave an endpoint error of 5.4 LSB, the
+       comparator's common mode spread 45 to 54 mV, and every conversion had
+       a runt tenth CLKC pulse.
+     - Breaks linearity and cm_move at the slow corners, and the flow's
+       setup row.
+     - The loop is restructured (attempt 6 of the flow). Each DAC line is a
+       kit latch with a reset whose D is OUTP or OUTN, cleared from its own
+       register at SAMPLE's rise, and the *b* halves take inverting kit
+       cells in sar9_analog. CLKC comes from a latch-based gate inside the
+       controller, on the tree of the line latches. CODE loads a cycle after
+       SAMPLE rises. The SDC states the loop against CLKC as a generated
+       clock. The flow bench prints each output group's delay at the slow,
+       typical and fast Liberty corners, ``make ctrl-delays`` writes them
+       into ``benches/ctrl_delays.spice``, and every bench takes the figures
+       of its supply's corner. The flow bench fails while the committed
+       file differs from its run (the project's row delays_current).
+     - The flow bench (``signoff sim`` of flow on 2026-12-21): setup slack
+       0.553 ns, hold slack 0.147 ns, no route violation, and 1.029 ns from
+       OUTP or OUTN to a line at ss_n40C_1v60 with the derate, against the
+       project's comp_to_line row of 1.2 ns. dc8 at every corner with those
+       delays (``signoff sim`` on 2026-12-21, extracted array): endpoint
+       error 0.408 to 0.661 LSB, cm 5.59 to 5.78 mV, 9 CLKC pulses a
+       conversion. The logic bench checks the 9 pulses, each a whole CLK
+       high phase, in 1158 conversions.
+   * - RV-8
+     - Even at the harness's 0.95 ns, TOPP - TOPN still moved by 2.3 to
+       5.0 LSB in the 0.3 ns before the second decision at ss_cold. The
+       model's DNL was 0.53 LSB at ss_hot, the drivers had grown 2.5 times,
+       the decap had fallen to 8.85 pF and cm_move had risen to 16.2 mV.
+     - Degrades DNL at the slow corners. The codes came out right only
+       because no dc8 input sat near those thresholds.
+     - With about 1 ns back from the loop the drivers are 0.7 times their
+       width (140 um pull-ups on lines 14 and 13) and sar9_decap is 23
+       plates again. dc8 prints settled_lsb, the largest move of TOPP - TOPN
+       in the 0.3 ns before decisions 2 to 9, up to where CLKC leaves
+       ground, and the project's row holds it to 0.25 LSB. The project's
+       dnl_corners row holds the model's DNL at every corner.
+     - dc8 (``signoff sim`` on 2026-12-21): settled_lsb 0.016 (tt), 0.028
+       (ss_hot), 0.033 (ss_cold) and 0.019 LSB (ff_cold), cm_move 5.59 to
+       5.78 mV. drv_step at ss_cold settles in 1.28 ns, and cdac_power
+       gives 199 uW at tt. The model's DNL at every corner is in the
+       sign-off run.
+   * - RV-9
+     - The model's end codes on the dc8 inputs were 6 and 505 where the
+       transistors give 5 and 506, so agreement sat at its 1 LSB limit.
+     - The agreement row has no margin.
+     - The sampler block run fitted its held error to one 11.67 MHz sine,
+       whose tracking through 100 ohm and the switch into the array loses
+       (omega tau) squared of the amplitude, about 0.25 %. One frequency
+       cannot tell that loss from a static gain, so the model took a gain
+       of -0.40 % where a DC input holds with -0.155 %. The run now holds
+       eight DC levels before the sine and fits an eighth term in the
+       input's curvature. The DAC steps were right: against dc8 on the
+       landed tree the model's top difference at the first decision was
+       2.3 mV short at +/-0.97 FS, and the next eight decisions added at
+       most 0.1 mV.
+     - The agreement row. The model's end codes are 5 and 506, equal to
+       the transistors', and its top difference at decision 1 is within
+       0.11 mV of dc8's on every input (``signoff sim`` of model and dc8 at
+       tt on 2026-12-21). Inputs 4 and 5 sit within 0.15 mV of a threshold
+       on transistors and may still differ by one code.
+   * - R3-1
+     - Clearing the line latches a cycle into tracking throws the tops back
+       by the whole DAC movement, 3.3 LSB left on dc8's code-69.5 input at
+       ss_hot with both arrays.
+     - Breaks linearity at the slow corners and the first conversion after
+       a gain change.
+     - The line latches clear at SAMPLE's rise, through their own reset,
+       after decisions 1 to 8 are copied for the code. Only decision 9's
+       pair, which drives no line, holds until CODE loads a cycle later.
+     - dc8 at every corner. The logic bench fails a conversion with any
+       line set from SAMPLE's rise on. The gains bench comes with the gain
+       steps.
+   * - R3-2
+     - With CLKC leaving through the tree, a Verilated latch clocked by the
+       bench's own CLK closes before the decision arrives, which silicon
+       never does.
+     - dc8, cm and agree would judge a bench artefact at the slow corners.
+     - d_cosim's CLK passes through the flow's tree delay to the line
+       latches, and each output group's delay counts from that pin. CLKC
+       leaves the gate only 7 to 52 ps after the latches' clock, less than
+       the bench's own output bridge needs, so the Verilated clock runs
+       early by the shortfall, 58 to 103 ps. Its latches then close that
+       much before the routed ones, which can only add undecided decisions.
+     - dc8's undecided count, zero at every corner (``signoff sim`` on
+       2026-12-21).
+   * - R3-4
+     - The run-time table carried dc8 at 6 and cm at 2.5 CPU minutes where
+       the last clean-clone run took 8.3 and 4.1.
+     - Breaks CI's aim once array B is added.
+     - The narrower drivers and the shorter loop bring dc8 and cm back.
+     - dc8 took 3.0 to 3.5 and cm about 1.8 CPU minutes a run
+       (``signoff sim`` on 2026-12-21). The whole run is in the README.

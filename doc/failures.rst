@@ -427,3 +427,21 @@ Settling figure read the comparator's own kickback
 - Fix: the window closes where CLKC reaches a tenth of the supply, so it
   holds the DAC's settling, the reference's recovery and the kickback of the
   previous decision, and not the edge that starts this one.
+
+Narrow pull-up fault gave no figure
+-----------------------------------
+
+- Seen: with the one-latch loop and the 140 um drivers, the planted fault of
+  a line 11 pull-up a tenth as wide made the model's DAC block run stop
+  ("the top moves by 8.4 mV and then 8.0 mV over the last 1 ns of its slot,
+  which is no settling"), so the dnl row had no figure and the fault went
+  uncaught. A third-wide pull-up rang back by 0.1 mV at the end of its slot,
+  which the run refused too.
+- Cause: the loop now leaves the DAC about 1 ns more, so a pull-up slow
+  enough to move DNL past 0.6 LSB settles over several slots, beyond what
+  one slot's extrapolation can tell. The refusal of a top that turns back
+  took ringing within a hundredth of an LSB for no settling.
+- Fix: the fault is a quarter-wide pull-up, which gives dnl_max_lsb of 0.62
+  to 0.74 LSB at tt over four samples (``signoff sim`` of model on the
+  patched copy). A top that turns back by under a tenth of an LSB is taken
+  where it ends.
