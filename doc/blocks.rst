@@ -107,14 +107,15 @@ to met1 collectors on the nearer side, so no bottom-plate track runs under a
 top-plate link outside a plate. The array covers 0.023 mm2.
 
 The drivers are inverters from VREF with pfet_01v8_lvt pull-ups at
-L = 0.35 um, 200 um wide on the 64-unit lines and scaled with the capacitor
-below that. They were 80 um until the controller's path from the OpenROAD
-flow (2.48 ns at its slow corner) left about 1 ns of the cycle for settling
-at ss_cold, and the kit buffers ahead of them went one size up with them
-(buf_16 on lines 14 and 13). The driver figures below are from ``make -j8``
-of the drv_step and cdac_power runs after that change, on 2026-12-21, with
-sar9_decap at 23 plates. sar9_decap is now 10 plates of 22.24 x 22.24 um,
-with which drv_step at ss_cold settles in 1.05 ns. drv_step switches the
+L = 0.35 um, 140 um wide on the 64-unit lines and scaled with the capacitor
+below that, with nfet pull-downs of 36 um there. They were 200 um while the
+controller's path took 2.55 ns of the cycle, and went back to 0.7 of that
+width once the loop became one latch (1.03 ns at the flow's slow corner),
+which brings the DAC and driver power under its 200 uW share. The kit cells
+ahead of them are buf_12 on line 14 and bufinv_16 on line 13, with inverting
+cells on every *b* half. sar9_decap is 23 plates of 22.24 x 22.24 um again.
+The driver figures below are from ``signoff sim`` of drv_step and cdac_power
+at each corner on 2026-12-21, after that change. drv_step switches the
 largest pair as after the first decision, with VREF through 10 ohm, and
 settle time runs from the input edge's 50 % point to the last time the
 differential top is outside 1/4 LSB. Its tops carry the plan's budget loads
@@ -134,35 +135,35 @@ the state at each sampling and decision instant.
      - ss_cold
      - ff_cold
    * - Settle time of the largest step (ns)
-     - 2.0
-     - 1.08
+     - 1.3
+     - 1.01
+     - 1.19
      - 1.28
-     - 1.26
-     - 0.92
+     - 0.86
    * - VREF droop 2 ns after the edge (mV)
      - 0.88 (1/4 LSB)
-     - 0.10
-     - 0.24
-     - 0.24
-     - 0.04
+     - 0.09
+     - 0.23
+     - 0.26
+     - 0.03
    * - 256 Cu/CT in drv_step, budget loads
      -
      - 0.9885
-     - 0.9907
-     - 0.9907
+     - 0.9908
+     - 0.9908
      - 0.9857
    * - Line 14 input capacitance (fF)
      -
-     - 313
-     - 310
-     - 286
-     - 324
+     - 239
+     - 236
+     - 220
+     - 247
    * - DAC and driver power (uW)
      - 200
-     - 219
-     - 218
-     - 210
-     - 221
+     - 199
+     - 197
+     - 193
+     - 199
 
 The extraction gives the array's own top-plate parasitic as 45.8 fF a side,
 against the 13 fF wiring estimate, and each top carries 65.9 to 67.1 fF with
@@ -180,13 +181,13 @@ a unit above the kit's model, of which an extraction of a single unit puts
 the capm screens in silicon. The weights keep their ratios, because every
 unit carries the same amount.
 
-The decap was 23 plates, 23.06 pF at tt and 20.35 pF at cap low (an AC run of
-the cell), which met the plan's 20 pF floor with 10 ohm x C of 0.26 ns at cap
-high. Once the controller's path left the drivers about 1 ns, that decap held
-its droop into the next decision, and the model gave 0.78 LSB of DNL at
-ss_hot. It is now 10 plates, about 10.0 pF at tt and 8.85 pF at cap low (the
-per-plate values of that AC run), with 10 ohm x C of 0.11 ns at cap high, and
-the model gives 0.53 LSB at ss_hot. The floor is on the pending list.
+The decap is 23 plates, 23.06 pF at tt and 20.35 pF at cap low (an AC run of
+the cell), which meets the plan's 20 pF floor with 10 ohm x C of 0.26 ns at
+cap high. While the controller's path left the drivers about 1 ns it held its
+droop into the next decision, and it was cut to 10 plates then. With the
+one-latch loop the rail recovers before each decision: about 0.3 ns of the
+1.28 ns settle time at ss_cold is the rail, and with an ideal rail the same
+step settles in 1.00 ns.
 
 Comparator (sar9_comp)
 ----------------------
@@ -313,7 +314,10 @@ blocks are schematics.
 dc8 at ff_hot_low converts the eight inputs to 5, 67, 132, 188, 324, 380, 445
 and 506, an endpoint error of 0.411 LSB with steps of at least 56 codes, and
 0.298 mW (``make -j5`` of the crossings on 2026-12-21, with the controller's
-flow-timed path).
+flow-timed path of the time). That run predates the one-latch loop and the
+resized drivers and was not repeated. The benches now pick the flow's
+corner by supply, so ff_hot_low would take the slow corner's delays (on the
+pending list).
 
 The first run of the crossings gave 2.073 V from drain to gate on the
 switch's M7 at ff_cold_rchigh. The gate had fallen and M5 tied PGATE to CTOP,

@@ -203,9 +203,9 @@ same corner and mismatch sample.
      - model with comparator noise and kT/C, 20 seeds at ss_hot and
        ss_cold; typical from the nominal tt run of ``make datasheet-plots``
    * - Comparator input common-mode spread in a conversion (mV)
-     - 5.77
-     - 5.77
-     - 16.16
+     - 5.59
+     - 5.75
+     - 5.78
      - at most 40
      - extracted array, cm
    * - Comparator offset, sigma of 30 samples (mV)
@@ -252,16 +252,34 @@ same corner and mismatch sample.
      - extracted array, cdac_ratio
    * - Controller setup slack, 240 MHz, 5 % derate (ns)
      -
-     - -1.319
+     - 0.553
      -
      - at least 0
-     - OpenROAD flow, slow and fast corners. Missed, see below.
+     - OpenROAD flow, slow and fast corners
    * - Controller hold slack (ns)
      -
-     - 0.149
+     - 0.147
      -
      - at least 0
      - OpenROAD flow
+   * - OUTP or OUTN to a DAC line, ss_n40C_1v60 with the derate (ns)
+     -
+     - 1.029
+     -
+     - at most 1.2
+     - OpenROAD flow, the project's comp_to_line row
+   * - Top difference moving before a decision, decisions 2 to 9 (LSB)
+     - 0.016
+     - 0.016
+     - 0.033
+     - at most 0.25
+     - extracted array, dc8 (the project's settled row)
+   * - Switch off before the first CLKC rise (ns)
+     - 1.107
+     - 1.611
+     - 1.727
+     - at least 0.3
+     - extracted array, dc8 (the project's sample_lead row)
    * - Controller route violations
      -
      - 0
@@ -284,8 +302,9 @@ same corner and mismatch sample.
 Power
 -----
 
-Power at 20 MS/s, from the extracted-array run of dc8 over eight
-conversions (VDD and VREF) and from each block's own bench at tt.
+Power at 20 MS/s, from the extracted-array runs of dc8 over eight
+conversions (VDD and VREF, ``signoff sim`` at each corner on 2026-12-21) and
+from each block's own bench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -296,21 +315,21 @@ conversions (VDD and VREF) and from each block's own bench at tt.
      - Range
      - Source
    * - VDD
-     - 0.199 mW
-     - 0.164 to 0.227 mW
-     - dc8, sign-off run
+     - 0.192 mW
+     - 0.160 to 0.219 mW
+     - dc8
    * - VREF (the 0.9 V source through 10 ohm)
-     - 0.117 mW
-     - 0.106 to 0.129 mW
-     - dc8, sign-off run
+     - 0.106 mW
+     - 0.095 to 0.118 mW
+     - dc8
    * - VDD and VREF together
-     - 0.316 mW
-     - 0.291 to 0.333 mW
+     - 0.298 mW
+     - 0.275 to 0.314 mW
      - dc8 (row limit 1.2 mW at tt)
-   * - DAC and drivers (VREF 117 uW, driver gates 102 uW on VDD)
-     - 0.219 mW
-     - 0.210 to 0.221 mW
-     - cdac_power (``make -j8``, 2026-12-21)
+   * - DAC and drivers (VREF 114 uW, driver gates 85 uW on VDD)
+     - 0.199 mW
+     - 0.193 to 0.199 mW
+     - cdac_power (``signoff sim`` at each corner, 2026-12-21)
    * - Comparator
      - 0.056 mW
      -
@@ -320,23 +339,26 @@ conversions (VDD and VREF) and from each block's own bench at tt.
      -
      - bootsw (``make -j8 blocks``, 2026-12-20)
    * - Controller logic at 240 MHz, own supply
-     - 0.872 mW
+     - 0.599 mW
      -
-     - OpenROAD flow at ff_n40C_1v95, the higher of its two corners, with
-       OpenSTA's default activity
+     - OpenROAD flow at tt_025C_1v80 with the port activity of the
+       controller's testbench (flow bench, 2026-12-21)
 
-The kit buffers on SAMPLE, CONV, CLKC and the DAC lines draw the rest of VDD.
+The kit buffers on SAMPLE and the DAC lines draw the rest of VDD. The
+controller's figure is OpenSTA's report of the routed design with the
+activity of its 44 ports taken from the testbench's VCD and the clock
+network at its full rate. The clock tree and the registers' clock pins
+take 62 % and 38 % of it. The copy and code registers, idle for all but
+one cycle of twelve, sit behind clock gates.
 
 Transfer and linearity
 ----------------------
 
 The transfer, DNL and INL below are the model's at tt with nominal
 parameters, from a ramp of 64 steps a code with noise off (``make
-datasheet-plots`` on 2026-12-21, DNL 0.090 LSB and INL 0.081 LSB). The
-largest DNL sits at the major transitions (codes 128, 256 and 384), where the
-previous decision's step is least settled. With mismatch, DNL is 0.083 to
-0.130 LSB at tt. At the slow corners the settling left by the controller's
-path raises it to 0.468 LSB (ss_cold) and 0.531 LSB (ss_hot).
+datasheet-plots`` on 2026-12-21, DNL 0.070 LSB and INL 0.070 LSB). With the
+one-latch loop every step has settled by the next decision at every corner,
+so DNL is set by mismatch.
 
 .. figure:: model_transfer.png
 
@@ -351,13 +373,13 @@ Dynamic performance
 -------------------
 
 The model's SNDR for a 9.94 MHz sine at -0.5 dBFS over 1024 conversions is
-54.64 dB at tt (nominal, noise on) and 54.07 to 54.88 dB over 20 seeds at
-the slow corners. The model with ideal parameters (model_run with no
-parameter file) gives 55.7 dB on the same record.
-On transistors, ``make spectrum`` (2026-12-21, tt, nominal, no device
-noise) converts 64 samples of a 9.6875 MHz sine at -0.5 dBFS with an SNDR of
-56.28 dB, where the model on the same record gives 55.18 dB without noise. The
-transistor run takes about 45 CPU minutes and is not part of CI.
+54.73 dB at tt (nominal, noise on, ``make datasheet-plots`` on 2026-12-21).
+The model with ideal parameters (model_run with no parameter file) gives
+55.7 dB on the same record. On transistors, ``make spectrum`` (2026-12-21,
+tt, nominal, no device noise) converted 64 samples of a 9.6875 MHz sine at
+-0.5 dBFS with an SNDR of 56.28 dB, where the model on the same record gave
+55.18 dB without noise. That run predates the one-latch loop and was not
+repeated. It takes about 45 CPU minutes and is not part of CI.
 
 .. figure:: model_spectrum.png
 
@@ -380,14 +402,13 @@ units and 31 ports). The other blocks are schematics.
 Estimated and not run
 ---------------------
 
-- The controller's timing does not close at the stock flow's slow corner
-  (ss_n40C_1v60 with a 5 % derate). Its worst setup slack is -1.319 ns. The
-  path from a comparator output to a DAC line takes 2.554 ns there, which
-  every transistor bench and the model carry at every corner. SAMPLE, CONV,
-  CODE and DONE are taken 0.95 ns after their clock edge in the benches,
-  while the flow has CONV up to about 2.6 ns after CLK falls at that corner,
-  which would cut a CLKC pulse. The converter is therefore shown to work at
-  240 MHz only with that estimate for the registered outputs.
+- The benches take each controller output at the routed flow's delay for
+  its Liberty corner, chosen by supply. CLKC leaves its gate 7 to 52 ps
+  after the line latches' clock, less than d_cosim's output bridge needs,
+  so the Verilated controller's clock runs 58 to 103 ps early and its
+  latches close that much before the routed ones. That can only add
+  undecided decisions, and dc8 counts none. At the ff_hot_low crossing the
+  slow figures apply, since a deck cannot see the process.
 - Comparator noise is an estimate from ``.noise`` of the preamplifier at
   its integrating operating point over its integration window, because
   ngspice has no periodic noise analysis and its devices are silent in

@@ -445,3 +445,16 @@ Narrow pull-up fault gave no figure
   to 0.74 LSB at tt over four samples (``signoff sim`` of model on the
   patched copy). A top that turns back by under a tenth of an LSB is taken
   where it ends.
+
+Comparator offset search lost its flip at ff_cold
+-------------------------------------------------
+
+- Seen: with DNL now judged at every corner, 4 of 20 mismatch samples of
+  the model at ff_cold stopped in the comparator block run ("no flip between
+  -1.999 and 0.664 mV").
+- Cause: the coarse staircase carries each decision into the next, and its
+  flip sat more than the 0.75 mV margin away from the flip of the constant
+  inputs that the fine search runs, so every fine run decided one way.
+- Fix: the fine search brackets a whole staircase step either side of the
+  coarse flip and takes seven halvings instead of six, which still leaves
+  the flip within 0.09 mV.

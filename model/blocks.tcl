@@ -644,7 +644,7 @@ proc block_params {header netlist folder t_logic} {
 
     # COMPARATOR
     set runs {above_large below_large above_small below_small}
-    set searches {1 2 3 4 5 6}
+    set searches {1 2 3 4 5 6 7}
     set text [blocks::simulate $folder block_comp [list comp_coarse.txt \
         {*}[lmap run $searches {string cat comp_search_$run.txt}] {*}[lmap run $runs {string cat comp_$run.txt}]]]
     set density [dict get [blocks::log_figures $text noise_density] noise_density]

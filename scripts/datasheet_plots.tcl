@@ -193,12 +193,18 @@ foreach name $signals {
         if {$time > $stop} {
             break
         }
+        if {![llength $rows]} {
+            lappend rows "0 [expr {$level * 0.7 - 1.2 * $index}]"
+        }
         lappend rows "[expr {($time - $start) * $scale}] [expr {$level * 0.7 - 1.2 * $index}]"
         set level [expr {$value eq "1"}]
         lappend rows "[expr {($time - $start) * $scale}] [expr {$level * 0.7 - 1.2 * $index}]"
     }
+    if {![llength $rows]} {
+        lappend rows "0 [expr {$level * 0.7 - 1.2 * $index}]"
+    }
     lappend rows "[expr {($stop - $start) * $scale}] [expr {$level * 0.7 - 1.2 * $index}]"
-    write_columns [file join $work timing_$name.dat] [linsert $rows 0 "0 [expr {$level * 0.7 - 1.2 * $index}]"]
+    write_columns [file join $work timing_$name.dat] $rows
     incr index
 }
 set labels ""
@@ -221,7 +227,7 @@ foreach time $rows {
 }
 gnuplot "set terminal pngcairo size 720,300 font 'DejaVu Sans,10'
 set output '[file join $root doc timing.png]'
-set title 'One conversion, model at tt with the flow's typical delays ($label)'
+set title 'One conversion, model at tt with the typical delays of the routed controller ($label)'
 set xlabel 'time from SAMPLE rising (ns)'
 set ytics ('CLK' 0.35, 'SAMPLE' -0.85, 'CLKC' -2.05, 'DONE' -3.25, 'CODE' [expr {$bus_y + 0.35}])
 set yrange \[[expr {$bus_y - 0.3}]:1\]

@@ -102,22 +102,24 @@ while k <= coarse_cycles
   end
   let k = k + 1
 end
-let lower = coarse_low + coarse_step*(first - 1) - 0.75m
-let upper = coarse_low + coarse_step*first + 0.75m
+let lower = coarse_low + coarse_step*(first - 2)
+let upper = coarse_low + coarse_step*(first + 1)
 set lower = "$&lower"
 set upper = "$&upper"
 
 * FINE SEARCH
-* Six constant inputs, each halving the coarse bracket and 0.75 mV either side, leave
-* the flip within 0.09 mV. Each run decides once, from a fully reset latch, which in trials
-* decided as a second decision at the same input did down to 0.04 mV from the flip. A 50 ps
-* step moves the flip by about 0.15 mV, so these runs hold it at 20 ps.
+* Seven constant inputs, each halving the coarse bracket and a whole step either side,
+* leave the flip within 0.09 mV. The staircase carries each decision into the next, which
+* at ff_cold with mismatch moved its flip more than 0.75 mV from that of the constant runs.
+* Each run decides once, from a fully reset latch, which in trials decided as a second
+* decision at the same input did down to 0.04 mV from the flip. A 50 ps step moves the flip
+* by about 0.15 mV, so these runs hold it at 20 ps.
 alterparam low = 0
 alterparam step = 0
 reset
 let count = 1
 set count = "$&count"
-while $count <= 6
+while $count <= 7
   let level = (($lower) + ($upper))/2
   set level = "$&level"
   let half = ($level)/2
