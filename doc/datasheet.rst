@@ -127,7 +127,7 @@ ones at 1.8 V and the fast ones at 1.9 V.
 Specification
 -------------
 
-Figures are from the sign-off run of ``make test`` in a clean clone on
+Figures are from the sign-off run of ``make test`` in a clean clone of commit cd58f6d on
 2026-12-21 unless a row names another run. Minimum and maximum are over the
 corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -10 C) and
 ff_cold (1.9 V, -10 C), and typical is tt. "Extracted array" means the whole
@@ -182,23 +182,22 @@ same corner and mismatch sample.
      -
      - extracted array, dc8
    * - DNL, worst of 20 mismatch seeds (LSB)
-     - 0.083
-     - 0.130
-     - 0.531
-     - at most 0.6 (tt)
-     - model. The row is judged at tt. The maximum is at ss_hot and the
-       ss_cold worst is 0.468, from ``signoff sim`` of model with 20 samples
-       on 2026-12-21.
+     - 0.0998
+     - 0.1014
+     - 0.1195
+     - at most 0.6
+     - model, the worst seed at each corner. The least is at ss_hot and
+       ss_cold, the most at ff_cold.
    * - INL, worst of 20 seeds (LSB)
-     - 0.078
-     - 0.119
-     - 0.516
+     - 0.106
+     - 0.109
+     - 0.124
      - at most 0.5 (stretch, tt)
-     - model, as for DNL
+     - model, the worst seed at each corner
    * - SNDR, 9.94 MHz at -0.5 dBFS (dB)
-     - 54.07
-     - 54.64
-     - 54.88
+     - 54.09
+     - 54.73
+     - 55.33
      - at least 50 (slow corners)
      - model with comparator noise and kT/C, 20 seeds at ss_hot and
        ss_cold; typical from the nominal tt run of ``make datasheet-plots``
@@ -215,7 +214,7 @@ same corner and mismatch sample.
      - at most 4 (stretch 2)
      - schematic, comp
    * - Comparator input noise (mV rms)
-     - 0.38
+     - 0.37
      - 0.46
      - 0.51
      -
@@ -225,7 +224,8 @@ same corner and mismatch sample.
      - 1
      -
      - at most 1
-     - agree at tt
+     - agree at tt. The end codes are equal (5 and 506). Inputs 4 and 5
+       sit within 0.15 mV of a threshold on transistors.
    * - Sampling switch Ron, largest (ohm)
      - 40.6
      - 49.3

@@ -122,8 +122,8 @@ them.
        0.82. The model runs 60 times (20 samples at tt for dnl and 20 at each
        slow corner for sndr) and its fault 20 more. The faults took
        4.7 minutes together. dc8 and cm grew with the wider drivers and
-       larger kit buffers of RV-5 and are over their lines. They are the
-       first to shorten before anything is added.
+       larger kit buffers of RV-5 and were over their lines. Since RV-7 and
+       R3-4 they are back under them.
    * - R2-1
      - Inputs half an LSB past a transition sit where a lagging step gives
        the same decision, so a 20 LSB lag leaves all eight codes unchanged.
@@ -256,7 +256,7 @@ them.
      - A bit could be set at the start of a conversion.
      - The latches are transparent while CLK is high in their own decision,
        with the comparator output gated by CONV on D, and CONV low clears
-       them.
+       them. Since RV-7 a latch's own reset clears it and D carries no gate.
      - The flow bench's hold check at the closing edge (0.149 ns at the
        slow corner in attempt 5), the logic bench and ctrl_unresolved, whose
        comparator pulses now last until after CLK falls as the comparator's
@@ -304,8 +304,9 @@ them.
      - dc8 (``signoff sim`` on 2026-12-21): settled_lsb 0.016 (tt), 0.028
        (ss_hot), 0.033 (ss_cold) and 0.019 LSB (ff_cold), cm_move 5.59 to
        5.78 mV. drv_step at ss_cold settles in 1.28 ns, and cdac_power
-       gives 199 uW at tt. The model's DNL at every corner is in the
-       sign-off run.
+       gives 199 uW at tt. The sign-off run of ``make test`` (clean
+       clone of commit cd58f6d) gives the model's DNL as at most 0.100 to
+       0.120 LSB over 20 seeds at each corner.
    * - RV-9
      - The model's end codes on the dc8 inputs were 6 and 505 where the
        transistors give 5 and 506, so agreement sat at its 1 LSB limit.
@@ -356,4 +357,7 @@ them.
      - Breaks CI's aim once array B is added.
      - The narrower drivers and the shorter loop bring dc8 and cm back.
      - dc8 took 3.0 to 3.5 and cm about 1.8 CPU minutes a run
-       (``signoff sim`` on 2026-12-21). The whole run is in the README.
+       (``signoff sim`` on 2026-12-21). The whole ``.ci/run`` on a clean
+       clone of commit cd58f6d took 13.9 minutes on 8 cores and 75 CPU
+       minutes, with dc8 at about 4.4 and cm 2.2 minutes of wall time a run
+       while the runs shared the cores.

@@ -34,59 +34,67 @@ VREF ─10Ω─[sar9_decap]──────┘ supply of the drivers
 
 ## Results
 
-The rows and their limits are the specification's. Figures are from the `signoff run` of
-`make test` in a clean clone on 2026-12-21, over the corners tt (1.8 V, 27 C), ss_hot (1.7 V,
-85 C), ss_cold (1.7 V, -10 C) and ff_cold (1.9 V, -10 C). dc8, cm and agree simulate the DAC
-array extracted from its layout (capacitance only) with every other block as a schematic with
-junction areas and estimated wire loads, and the controller in d_cosim with the OpenROAD flow's
-slow-corner path from a comparator output to a DAC line (2.554 ns). signoff's own table calls
-these runs "on the schematic", after the other blocks. The model's figures come from the
-real-number model, whose parameters are block runs of the same netlists at the same corner and
-mismatch sample.
+The rows and their limits are the specification's, with the project's own rows after them.
+Figures are from the `signoff run` of `make test` in a clean clone of commit cd58f6d on
+2026-12-21, over the corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -10 C) and
+ff_cold (1.9 V, -10 C). dc8, cm and agree simulate the DAC array extracted from its layout
+(capacitance only) with every other block as a schematic with junction areas and estimated wire
+loads, and the controller in d_cosim with each output at the routed flow's delay for the
+corner's supply. signoff's own table calls these runs "on the schematic", after the other
+blocks. The model's figures come from the real-number model, whose parameters are block runs of
+the same netlists at the same corner and mismatch sample.
 
 | row | limit | result | corners | source | status |
 |---|---|---|---|---|---|
 | function_tt, endpoint error of eight DC inputs | at most 2 LSB | 0.661 LSB | tt | extracted array | met |
 | linearity, the same at every corner | at most 2 LSB | 0.408 to 0.661 LSB | all four | extracted array | met |
 | monotonic, least code step of the eight | at least 1 code | 56 to 57 codes | all four | extracted array | met |
-| cm_move, comparator common-mode spread in a conversion | at most 40 mV | 5.77 to 16.16 mV | all four | extracted array | met |
+| cm_move, comparator common-mode spread in a conversion | at most 40 mV | 5.59 to 5.78 mV | all four | extracted array | met |
 | offset_sigma, 30 fixed-seed mismatch samples | at most 4 mV | 2.58 to 2.79 mV | all four | schematic | met |
 | offset_sigma_stretch | at most 2 mV | 2.79 mV | all four | schematic | missed (stretch) |
-| power, VDD and VREF at 20 MS/s | at most 1.2 mW | 0.316 mW | tt | extracted array | met |
-| dnl, worst of 20 mismatch seeds | at most 0.6 LSB | 0.083 to 0.130 LSB | tt | model | met |
-| inl_stretch, 20 seeds | at most 0.5 LSB | 0.078 to 0.119 LSB | tt | model | met (stretch) |
-| sndr, 9.94 MHz at -0.5 dBFS, each of 20 seeds | at least 50 dB | 54.07 to 54.88 dB | ss_hot, ss_cold | model | met |
-| agreement, model against transistors on the dc8 inputs | at most 1 LSB | 1 LSB | tt | model and extracted array | met |
+| power, VDD and VREF at 20 MS/s | at most 1.2 mW | 0.298 mW | tt | extracted array | met |
+| dnl, worst of 20 mismatch seeds | at most 0.6 LSB | 0.039 to 0.101 LSB | tt | model | met |
+| inl_stretch, 20 seeds | at most 0.5 LSB | 0.056 to 0.109 LSB | tt | model | met (stretch) |
+| sndr, 9.94 MHz at -0.5 dBFS, each of 20 seeds | at least 50 dB | 54.09 to 55.33 dB | ss_hot, ss_cold | model | met |
+| agreement, model against transistors on the dc8 inputs | at most 1 LSB | 1 LSB, end codes equal | tt | model and extracted array | met |
 | logic_bench, failing conversions of 1158 | 0 | 0 | none | controller and ideal model | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | none | controller in Icarus | met |
-| flow_setup, worst setup slack at 240 MHz, slow and fast, 5 % derate | at least 0 ns | -1.319 ns | flow's own | OpenROAD | missed, pending after five attempts |
-| flow_hold, worst hold slack | at least 0 ns | 0.149 ns | flow's own | OpenROAD | met |
+| flow_setup, worst setup slack at 240 MHz, slow and fast, 5 % derate | at least 0 ns | 0.553 ns | flow's own | OpenROAD | met |
+| flow_hold, worst hold slack | at least 0 ns | 0.147 ns | flow's own | OpenROAD | met |
 | flow_route, detailed-route violations | 0 | 0 | none | OpenROAD | met |
-| unresolved_decision (the project's own row) | 0 codes | 0 codes | tt | d_cosim | met |
-| bootsw_stress (the project's own row), largest voltage between two terminals of any switch device | at most 1.95 V | 1.870 to 1.944 V | all four | schematic | met |
+| comp_to_line, OUTP or OUTN to a DAC line at ss_n40C_1v60 with the derate | at most 1.2 ns | 1.029 ns | flow's own | OpenROAD | met |
+| delays_current, committed bench delays against this flow run | at most 1 ps | 0.05 ps | flow's own | OpenROAD | met |
+| settled, movement of TOPP - TOPN before decisions 2 to 9 | at most 0.25 LSB | 0.016 to 0.033 LSB | all four | extracted array | met |
+| sample_lead, switch off before the first CLKC rise | at least 0.3 ns | 1.107 to 1.727 ns | all four | extracted array | met |
+| undecided, decisions that set neither latch | 0 | 0 | all four | extracted array, d_cosim | met |
+| dnl_corners, DNL over 20 seeds at each corner | at most 0.6 LSB | 0.037 to 0.120 LSB | all four | model | met |
+| unresolved_decision | 0 codes | 0 codes | tt | d_cosim | met |
+| bootsw_stress, largest voltage between two terminals of any switch device | at most 1.95 V | 1.870 to 1.944 V | all four | schematic | met |
 | coverage (signoff/sar9_cdac.toml), 256 Cu/CT | at least 0.988 | 0.98941 to 0.99325 | all four | extracted array | met |
 
-The last `.ci/run`, on commit 4b218f6, took 23.0 minutes on 8 cores with the same figures. `signoff run` on `signoff/sar9_cdac.toml` ends in
-SIGNOFF PASS: the array is DRC clean in the
-kit's KLayout deck and Magic's rules, and LVS matches its 510 units and 31 ports. `signoff run`
-on `signoff/sar9.toml` ends in SIGNOFF OPEN, with only flow_setup failing, which is on the
-pending list. All four planted faults are caught: a split pair's *b* half on its *a* half's
-driver line (cm_move 117 to 136 mV), line 11's pull-up drawn a tenth as wide (dnl 19.9 to
-20.7 LSB), a unit's bottom plate on its neighbour's line (LVS of the array), and a *b* half
-driven from the wrong latch polarity (1023 failing conversions in logic_bench).
+`signoff run` ends in SIGNOFF PASS on both `signoff/sar9.toml` and `signoff/sar9_cdac.toml`.
+The array is DRC clean in the kit's KLayout deck and Magic's rules, and LVS matches its 510
+units and 31 ports. All four planted faults are caught: a split pair's *b* half on its *a*
+half's driver line (cm_move 116.9 to 117.3 mV), line 11's pull-up drawn a quarter as wide (dnl 0.60 to 0.90
+LSB), a unit's bottom plate on its neighbour's line (LVS of the array), and a *b* half latched
+from the wrong comparator output (1101 failing conversions in logic_bench). The whole
+`.ci/run` took 13.9 minutes on 8 cores (75 CPU minutes). A run of dc8 took about 4.4 and
+cm 2.2 minutes of wall time while sharing the cores, a model sample 13 s, and the flow 3.3
+minutes.
 
-The controller does not close timing at the flow's slow corner (ss_n40C_1v60). Its path from a
-comparator output to a DAC line takes 2.554 ns there against the plan's 0.6 ns, and CONV reaches
-the comparator's clock gate after the next CLK rise. The analog benches carry the line path at
-every corner, and the drivers (200 um pull-ups on the largest lines) and a 10-plate decap were
-sized so that the DAC settles in the time it leaves. SAMPLE, CONV, CODE and DONE are taken
-0.95 ns after their clock edge in the benches, an estimate that the flow does not support at its
-slow corner.
+The decision loop is one latch in the controller. The routed design takes 1.029 ns from a
+comparator output to a DAC line at ss_n40C_1v60 with the 5 % derate. At ss_cold a decision
+reaches the line-14 driver gate 1.83 ns after its CLKC rise and the largest step settles in
+1.28 ns, which leaves about 1 ns before the next decision, with the drivers at 140 um pull-ups
+on the largest lines and sar9_decap back to 23 plates. The controller's own power at tt is 0.60 mW (OpenSTA with the
+testbench's port activity). Only the stretch offset row is missed. The open items are in
+`signoff/pending`.
 
 The dc8 codes at tt are below. The inner inputs sit 2.5 to 5.5 LSB from the major transitions,
 on the side where a late DAC step would flip the decision, and the first conversion after reset
-is converted and left out of the line. The model gives 6, 68, 132, 189, 323, 380, 444 and 505 on
-the same inputs.
+is converted and left out of the line. The model gives 5, 68, 132, 189, 323, 380, 444 and 506 on
+the same inputs. Its end codes equal the transistors', and inputs 4 and 5 sit within 0.15 mV of
+a threshold on transistors, so they differ by one code.
 
 | ideal code | 300.5 (after reset) | 7.7 | 69.5 | 133.5 | 189.5 | 323.5 | 379.5 | 443.5 | 504.3 |
 |---|---|---|---|---|---|---|---|---|---|
