@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 
 # TIMING OF ONE CORNER
-# openroad runs this same file with FLOW_RESULTS, FLOW_LIBERTY, FLOW_SDC and
-# FLOW_CORNER set, and it prints its figures as "figure NAME VALUE".
+# openroad runs this same file with FLOW_RESULTS, FLOW_LIBERTY and FLOW_SDC
+# set, and FLOW_ACTIVITY and FLOW_SCOPE for the power, and it prints its
+# figures as "figure NAME VALUE".
 if {[namespace exists ::ord]} {
     read_liberty $env(FLOW_LIBERTY)
     read_db [file join $env(FLOW_RESULTS) 6_final.odb]
@@ -32,7 +33,7 @@ if {[namespace exists ::ord]} {
     # Arrival at an object for one clock edge and one transition, the latest
     # of the object's pins, from report_arrival's "(clk ^) r min:max f min:max".
     # A clock pin takes the earliest, which is the tree's own path, since a
-    # latch gate also sees CONV's register through its enable gate.
+    # latch gate also sees the pointer's register through its AND.
     proc arrival {objects clock edge transition {bound max}} {
         set latest {}
         foreach object $objects {
