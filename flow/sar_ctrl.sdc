@@ -40,10 +40,10 @@ set_load 0.0021 [get_ports {dp[3] dn[3] dp[2] dn[2] dp[1] dn[1]}]        ;# inv_
 
 # SAMPLE
 # SAMPLE falls half a cycle before the first CLKC rise of a conversion, and
-# the switch's gate must be down 0.3 ns before it: 0.2 ns of buf_2 into the
-# switch (OpenSTA report_dcalc at ss_n40C_1v60, bootsw_dc sample_load_ff) and
-# the 0.3 ns lead.
-set_output_delay -clock clkc 0.5 [get_ports sample]
+# the switch's gate must be down 0.3 ns before it: 0.25 ns of buf_2 falling
+# into the two switches' 1.4 fF (OpenSTA report_dcalc at ss_n40C_1v60 with a
+# 0.1 ns input edge, bootsw_dc sample_load_ff) and the 0.3 ns lead.
+set_output_delay -clock clkc 0.55 [get_ports sample]
 set_load 0.0056 [get_ports sample]  ;# buf_2 and inv_2
 
 # RESET
