@@ -127,7 +127,7 @@ ones at 1.8 V and the fast ones at 1.9 V.
 Specification
 -------------
 
-Figures are from the sign-off run of ``make test`` in a clean clone of commit cd58f6d on
+Figures are from the sign-off run of ``make test`` in a clean clone of commit b1757cf on
 2026-12-21 unless a row names another run. Minimum and maximum are over the
 corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -10 C) and
 ff_cold (1.9 V, -10 C), and typical is tt. "Extracted array" means the whole
@@ -252,7 +252,7 @@ same corner and mismatch sample.
      - extracted array, cdac_ratio
    * - Controller setup slack, 240 MHz, 5 % derate (ns)
      -
-     - 0.553
+     - 0.503
      -
      - at least 0
      - OpenROAD flow, slow and fast corners

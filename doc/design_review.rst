@@ -281,7 +281,7 @@ them.
        of its supply's corner. The flow bench fails while the committed
        file differs from its run (the project's row delays_current).
      - The flow bench (``signoff sim`` of flow on 2026-12-21): setup slack
-       0.553 ns, hold slack 0.147 ns, no route violation, and 1.029 ns from
+       0.503 ns, hold slack 0.147 ns, no route violation, and 1.029 ns from
        OUTP or OUTN to a line at ss_n40C_1v60 with the derate, against the
        project's comp_to_line row of 1.2 ns. dc8 at every corner with those
        delays (``signoff sim`` on 2026-12-21, extracted array): endpoint
@@ -305,7 +305,7 @@ them.
        (ss_hot), 0.033 (ss_cold) and 0.019 LSB (ff_cold), cm_move 5.59 to
        5.78 mV. drv_step at ss_cold settles in 1.28 ns, and cdac_power
        gives 199 uW at tt. The sign-off run of ``make test`` (clean
-       clone of commit cd58f6d) gives the model's DNL as at most 0.100 to
+       clone of commit b1757cf) gives the model's DNL as at most 0.100 to
        0.120 LSB over 20 seeds at each corner.
    * - RV-9
      - The model's end codes on the dc8 inputs were 6 and 505 where the
@@ -358,6 +358,6 @@ them.
      - The narrower drivers and the shorter loop bring dc8 and cm back.
      - dc8 took 3.0 to 3.5 and cm about 1.8 CPU minutes a run
        (``signoff sim`` on 2026-12-21). The whole ``.ci/run`` on a clean
-       clone of commit cd58f6d took 13.9 minutes on 8 cores and 75 CPU
+       clone of commit b1757cf took 16.0 minutes on 8 cores and 76 CPU
        minutes, with dc8 at about 4.4 and cm 2.2 minutes of wall time a run
        while the runs shared the cores.

@@ -35,7 +35,7 @@ VREF ─10Ω─[sar9_decap]──────┘ supply of the drivers
 ## Results
 
 The rows and their limits are the specification's, with the project's own rows after them.
-Figures are from the `signoff run` of `make test` in a clean clone of commit cd58f6d on
+Figures are from the `signoff run` of `make test` in a clean clone of commit b1757cf on
 2026-12-21, over the corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -10 C) and
 ff_cold (1.9 V, -10 C). dc8, cm and agree simulate the DAC array extracted from its layout
 (capacitance only) with every other block as a schematic with junction areas and estimated wire
@@ -59,7 +59,7 @@ the same netlists at the same corner and mismatch sample.
 | agreement, model against transistors on the dc8 inputs | at most 1 LSB | 1 LSB, end codes equal | tt | model and extracted array | met |
 | logic_bench, failing conversions of 1158 | 0 | 0 | none | controller and ideal model | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | none | controller in Icarus | met |
-| flow_setup, worst setup slack at 240 MHz, slow and fast, 5 % derate | at least 0 ns | 0.553 ns | flow's own | OpenROAD | met |
+| flow_setup, worst setup slack at 240 MHz, slow and fast, 5 % derate | at least 0 ns | 0.503 ns | flow's own | OpenROAD | met |
 | flow_hold, worst hold slack | at least 0 ns | 0.147 ns | flow's own | OpenROAD | met |
 | flow_route, detailed-route violations | 0 | 0 | none | OpenROAD | met |
 | comp_to_line, OUTP or OUTN to a DAC line at ss_n40C_1v60 with the derate | at most 1.2 ns | 1.029 ns | flow's own | OpenROAD | met |
@@ -78,7 +78,7 @@ units and 31 ports. All four planted faults are caught: a split pair's *b* half 
 half's driver line (cm_move 116.9 to 117.3 mV), line 11's pull-up drawn a quarter as wide (dnl 0.60 to 0.90
 LSB), a unit's bottom plate on its neighbour's line (LVS of the array), and a *b* half latched
 from the wrong comparator output (1101 failing conversions in logic_bench). The whole
-`.ci/run` took 13.9 minutes on 8 cores (75 CPU minutes). A run of dc8 took about 4.4 and
+`.ci/run` took 16.0 minutes on 8 cores (76 CPU minutes). A run of dc8 took about 4.4 and
 cm 2.2 minutes of wall time while sharing the cores, a model sample 13 s, and the flow 3.3
 minutes.
 
