@@ -280,7 +280,7 @@ them.
        into ``benches/ctrl_delays.spice``, and every bench takes the figures
        of its supply's corner. The flow bench fails while the committed
        file differs from its run (the project's row delays_current).
-     - The flow bench (``signoff sim`` of flow on 2026-12-21): setup slack
+     - The flow bench in the sign-off run of b1757cf: setup slack
        0.503 ns, hold slack 0.147 ns, no route violation, and 1.029 ns from
        OUTP or OUTN to a line at ss_n40C_1v60 with the derate, against the
        project's comp_to_line row of 1.2 ns. dc8 at every corner with those
