@@ -89,7 +89,8 @@ logic:
 flow:
 	tclsh flow/run_flow.tcl
 
-# The datasheet's plots in doc/, from a nominal model run at tt and a trace of the dc8 inputs
+# The datasheet's plots in doc/, from a nominal model run at tt and a trace of the
+# dc8 inputs, and the four gain steps' SNDR against input amplitude
 PLOT_RUN := build/plots/run/spec/model/tt
 
 datasheet-plots: netlists model layout
@@ -98,6 +99,7 @@ datasheet-plots: netlists model layout
 	build/model/model_run +params=$(PLOT_RUN)/ramp.params +levels=build/plots/dc8.levels \
 	  +codes=build/plots/dc8.codes +vcd=build/plots/dc8.vcd > build/plots/dc8.log
 	tclsh scripts/datasheet_plots.tcl $(PLOT_RUN) build/plots/dc8.vcd "make datasheet-plots"
+	tclsh scripts/gain_plot.tcl $(PLOT_RUN) "make datasheet-plots"
 
 tcltest:
 	tclsh tests/all.tcl

@@ -2,6 +2,11 @@
 .include $ROOT/spice/sar9_analog.spice
 .include $ROOT/benches/sar9_harness.spice
 
+* GAIN
+* 0 dB, where both arrays switch
+Vgain1 gain1_src 0 0
+Vgain0 gain0_src 0 0
+
 * INPUTS
 * Ideal codes: a conversion after reset, then +0.97, 0 and -0.97 of full scale.
 * Zero is taken a quarter LSB high, because the mismatch-free comparator would

@@ -32,8 +32,9 @@ vsawp sawp 0 pulse(0 {-step/2} {tjump} {tper-20p} 20p 0 {tper})
 vsawn sawn 0 pulse(0 {step/2} {tjump} {tper-20p} 20p 0 {tper})
 rsp srcp inp 100
 rsn srcn inn 100
-ctp inp 0 5.4p
-ctn inn 0 5.4p
+* CT of both arrays on each input
+ctp inp 0 10.4p
+ctn inn 0 10.4p
 
 * COMPARATOR
 xdut vdd 0 clkc inp inn outp outn sar9_comp

@@ -31,8 +31,9 @@ vinp srcp 0 dc {vcm+vin/2} ac 1
 vinn srcn 0 dc {vcm-vin/2}
 rsp srcp inp 100
 rsn srcn inn 100
-ctp inp 0 5.4p
-ctn inn 0 5.4p
+* CT of both arrays on each input
+ctp inp 0 10.4p
+ctn inn 0 10.4p
 
 * COMPARATOR
 xdut vdd 0 clkc_dut inp inn outp outn sar9_comp
@@ -83,8 +84,8 @@ alter vclkhigh dc = 0
 alter vconvhigh dc = 0
 alter rholdp = 1e12
 alter rholdn = 1e12
-alter ctp = 5.4p
-alter ctn = 5.4p
+alter ctp = 10.4p
+alter ctn = 10.4p
 
 * DECISION FOR +0.5 LSB
 save v(clkc) v(outp) v(outn) v(xdut.xa) i(vdd) i(vclkm)

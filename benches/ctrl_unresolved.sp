@@ -28,6 +28,10 @@ Vn outn 0 PWL(0 0
 Rp outp 0 1meg
 Rn outn 0 1meg
 
+* GAIN
+Vgain1 gain1_src 0 0
+Vgain0 gain0_src 0 0
+
 * CONTROLLER
 .include $ROOT/benches/sar9_controller.spice
 

@@ -2,6 +2,11 @@
 .include $ROOT/spice/sar9_analog.spice
 .include $ROOT/benches/sar9_harness.spice
 
+* GAIN
+* 0 dB, where both arrays switch
+Vgain1 gain1_src 0 0
+Vgain0 gain0_src 0 0
+
 * INPUTS
 * Ideal codes. The first conversion follows reset and is left out of the line.
 * The inner six sit 2.5 to 5.5 LSB on the side of a major transition where a
@@ -29,7 +34,7 @@ VINN inn_src 0 PWL(0 {vcm-(code0-256)*lsb/2}
 + 386.5n {vcm-(code7-256)*lsb/2} 388.5n {vcm-(code8-256)*lsb/2})
 
 .control
-save v(inp_src) v(inn_src) v(vdd) v(vref_src) i(Vvdd) i(Vvref) v(clkc_a) v(outn) v(xana.gn14)
+save v(inp_src) v(inn_src) v(vdd) v(vref_src) v(vrefl_src) i(Vvdd) i(Vvref) i(Vvrefl) v(clkc_a) v(outn) v(xana.gn14)
 + v(xana.topp) v(xana.topn) v(xana.sample_buf)
 * The ninth DONE rises about 469 ns in, half a cycle after its CODE loads
 tran 20p 471n 0 20p
@@ -47,20 +52,24 @@ print decision_ns
 print logic_ns
 
 * POWER
-* VDD and the reference source over the eight conversions, from the first
+* VDD and both reference sources over the eight conversions, from the first
 * track after the discarded one
-let supplied = -(v(vdd) * i(Vvdd) + v(vref_src) * i(Vvref))
+let supplied = -(v(vdd) * i(Vvdd) + v(vref_src) * i(Vvref) + v(vrefl_src) * i(Vvrefl))
 let supplied_vdd = -v(vdd) * i(Vvdd)
 let supplied_vref = -v(vref_src) * i(Vvref)
+let supplied_vrefl = -v(vrefl_src) * i(Vvrefl)
 meas tran power_w avg supplied from=61.5n to=461.5n
 meas tran vdd_w avg supplied_vdd from=61.5n to=461.5n
 meas tran vref_w avg supplied_vref from=61.5n to=461.5n
+meas tran vrefl_w avg supplied_vrefl from=61.5n to=461.5n
 let power_mw = power_w * 1e3
 let vdd_mw = vdd_w * 1e3
 let vref_mw = vref_w * 1e3
+let vrefl_mw = vrefl_w * 1e3
 print power_mw
 print vdd_mw
 print vref_mw
+print vrefl_mw
 
 * RECORDS
 set wr_singlescale

@@ -2,6 +2,11 @@
 .include $ROOT/spice/sar9_analog.spice
 .include $ROOT/benches/sar9_harness.spice
 
+* GAIN
+* 0 dB, where both arrays switch
+Vgain1 gain1_src 0 0
+Vgain0 gain0_src 0 0
+
 * INPUT
 * 31 cycles in 64 conversions of 12 clock periods, -0.5 dBFS. The first
 * conversion follows reset and is dropped by the post.

@@ -4,6 +4,7 @@ namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cycle 4.1667e-9
     variable decide_grid {0.1e-9 0.25e-9 0.4e-9 0.55e-9 0.7e-9 0.85e-9 1.0e-9}
+    variable vrefl 0.636
 }
 
 # RECORDS
@@ -216,8 +217,10 @@ proc blocks::settled_level {rows column end lsb} {
     return [list [expr {$y3 - $late * $late / ($late - $early)}] 1]
 }
 
-proc blocks::dac_steps {rows schedule window vref} {
-    set lsb [expr {2.0 * $vref / 512}]
+# scale is the moved capacitance's share of a line pair's nominal step: 1 with
+# both arrays switching, about a half with array A alone
+proc blocks::dac_steps {rows schedule window vref {scale 1.0}} {
+    set lsb [expr {2.0 * $vref * $scale / 512}]
     set result [dict create]
     set droop 0.0
     set extrapolated 0
@@ -249,7 +252,7 @@ proc blocks::dac_steps {rows schedule window vref} {
         foreach pair $moved {
             lassign $pair side line
             lassign [dict get $sides $side] step share
-            set nominal [expr {[step_sign $line] * $vref * [line_units $line] / 256.0}]
+            set nominal [expr {[step_sign $line] * $vref * $scale * [line_units $line] / 256.0}]
             if {$step / $nominal < 0.5 || $step / $nominal > 1.5} {
                 error [format "line %d of the %s side steps by %.3f mV, expected about %.3f mV" \
                     $line [string toupper $side] [expr {$step * 1e3}] [expr {$nominal * 1e3}]]
@@ -582,10 +585,13 @@ proc blocks::kit_cells {path sources} {
     close $output
 }
 
-proc blocks::wrap {folder name title includes} {
+proc blocks::wrap {folder name title includes {lines {}}} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel $title
+    foreach line $lines {
+        puts $channel $line
+    }
     foreach include $includes {
         puts $channel ".include $include"
     }
@@ -637,8 +643,13 @@ proc block_params {header netlist folder t_logic} {
     set cells [list [file normalize $header] [file normalize $netlist]]
     blocks::wrap $folder block_comp "sar9 block run: comparator offset, noise and decision time" \
         [list {*}$cells $kit [file join $bodies comp.sp]]
-    blocks::wrap $folder block_dac_steps "sar9 block run: DAC line steps and top capacitance" \
-        [list {*}$cells $analog $kit [file join $bodies dac_steps.sp]]
+    # One DAC run for each rail, with array B switching and with it held
+    set dac_runs {both 0 1 alone 0 0 both_low 1 1 alone_low 1 0}
+    foreach {name low moves} $dac_runs {
+        blocks::wrap $folder block_dac_$name "sar9 block run: DAC line steps and top capacitance" \
+            [list {*}$cells $analog $kit [file join $bodies dac_steps.sp]] \
+            [list ".param low_reference=$low b_moves=$moves"]
+    }
     blocks::wrap $folder block_sampler "sar9 block run: sampler held voltage against input and slope" \
         [list {*}$cells $kit [file join $bodies sampler.sp]]
 
@@ -666,34 +677,69 @@ proc block_params {header netlist folder t_logic} {
     dict set result tau_s [dict get $regeneration tau_s]
 
     # DAC
-    set text [blocks::simulate $folder block_dac_steps dac_steps.txt]
-    set figures [blocks::log_figures $text {slot edge first_a first_b ac_frequency
-        top_p_real top_p_imag top_n_real top_n_imag}]
-    dict with figures {}
-    set rows [blocks::read_record [file join $folder dac_steps.txt] {time topp topn vref_node} 100]
-    set schedule [blocks::dac_schedule $slot $edge $first_a $first_b]
-    set window [expr {$blocks::cycle - $t_decide - $t_logic}]
-    set steps [blocks::dac_steps $rows $schedule $window $vref]
-    set result [dict merge $result $steps]
-
+    # At 0 and +3 dB both arrays switch, and at +6 and +9 dB array A alone, on
+    # VREF or VREFL. Array A's steps come from the run with B held and B's
+    # from the difference, so every gain step carries both arrays' mismatch.
     # A decision far from its threshold resolves sooner and leaves its lines
     # longer to settle, so the shares are also taken over a grid of decision
     # times, which the model reads at each decision's own time.
-    set grid {}
-    foreach decide $blocks::decide_grid {
-        lappend grid $decide
-        set shares [blocks::dac_steps $rows $schedule [expr {$blocks::cycle - $decide - $t_logic}] $vref]
-        set index [expr {[llength $grid] - 1}]
-        foreach side {p n} {
-            for {set line 1} {$line <= 14} {incr line} {
-                dict set result settled_${side}_${line}_$index [dict get $shares settled_${side}_$line]
+    set window [expr {$blocks::cycle - $t_decide - $t_logic}]
+    set measured [dict create]
+    foreach {name low moves} $dac_runs {
+        set text [blocks::simulate $folder block_dac_$name dac_steps.txt]
+        set figures [blocks::log_figures $text {slot edge first_a first_b ac_frequency
+            top_p_real top_p_imag top_n_real top_n_imag}]
+        dict with figures {}
+        set rows [blocks::read_record [file join $folder dac_steps.txt] {time topp topn vref_node} 100]
+        set schedule [blocks::dac_schedule $slot $edge $first_a $first_b]
+        set rail [expr {$low ? $blocks::vrefl : $vref}]
+        set scale [expr {$moves ? 1.0 : 0.5}]
+        if {[catch {blocks::dac_steps $rows $schedule $window $rail $scale} steps]} {
+            error "$steps, in the DAC run $name"
+        }
+        set index 0
+        foreach decide $blocks::decide_grid {
+            set shares [blocks::dac_steps $rows $schedule [expr {$blocks::cycle - $decide - $t_logic}] $rail $scale]
+            foreach side {p n} {
+                for {set line 1} {$line <= 14} {incr line} {
+                    dict set steps settled_${side}_${line}_$index [dict get $shares settled_${side}_$line]
+                }
             }
+            incr index
+        }
+        dict set measured $name $steps
+        if {$name eq "both"} {
+            dict set result ct_p_f [blocks::top_capacitance $ac_frequency $top_p_real $top_p_imag]
+            dict set result ct_n_f [blocks::top_capacitance $ac_frequency $top_n_real $top_n_imag]
         }
     }
-    dict set result decide_grid_s $grid
+
+    set gain_steps [dict create]
+    for {set step 0} {$step < 4} {incr step} {
+        set suffix [expr {$step % 2 ? "_low" : ""}]
+        set alone [dict get $measured alone$suffix]
+        set both [dict get $measured both$suffix]
+        set used [expr {$step < 2 ? $both : $alone}]
+        set values [dict create low_reference [expr {$step % 2}]]
+        foreach side {p n} {
+            for {set line 1} {$line <= 14} {incr line} {
+                set own [dict get $alone step_${side}_$line]
+                dict set values step_${side}_$line $own
+                dict set values stepb_${side}_$line [expr {[dict get $both step_${side}_$line] - $own}]
+                dict set values settled_${side}_$line [dict get $used settled_${side}_$line]
+                for {set index 0} {$index < [llength $blocks::decide_grid]} {incr index} {
+                    dict set values settled_${side}_${line}_$index [dict get $used settled_${side}_${line}_$index]
+                }
+            }
+        }
+        foreach name {vref_droop_mv extrapolated_levels} {
+            dict set values $name [dict get $used $name]
+        }
+        dict set gain_steps $step $values
+    }
+    dict set result gain_steps $gain_steps
+    dict set result decide_grid_s $blocks::decide_grid
     dict set result t_logic_s $t_logic
-    dict set result ct_p_f [blocks::top_capacitance $ac_frequency $top_p_real $top_p_imag]
-    dict set result ct_n_f [blocks::top_capacitance $ac_frequency $top_n_real $top_n_imag]
 
     # SAMPLER
     set text [blocks::simulate $folder block_sampler sampler.txt]

@@ -9,6 +9,8 @@ module model_run;
   logic       rst_n = 1'b0;
   logic [8:0] code;
   logic       done;
+  logic [1:0] gain = 2'b00;
+  logic [1:0] gainq;
   real        level = 0.0;
   real        amplitude = 0.0;
   real        frequency = 0.0;
@@ -17,12 +19,14 @@ module model_run;
   sar9_model u_model (
     .clk       (clk),
     .rst_n     (rst_n),
+    .gain      (gain),
     .level     (level),
     .amplitude (amplitude),
     .frequency (frequency),
     .phase     (phase),
     .code      (code),
-    .done      (done)
+    .done      (done),
+    .gainq     (gainq)
   );
 
   always #(HALF_PERIOD) clk = ~clk;
@@ -31,6 +35,7 @@ module model_run;
   // +levels=FILE gives one differential input a conversion. +sine=COUNT with
   // +amplitude= and +cycles= converts COUNT samples of a sine instead, its
   // frequency set from the simulated clock so that the record is coherent.
+  // +gain= holds one gain step for the whole run.
   real   levels [$];
   real   cycles;
   int    conversions;
@@ -56,7 +61,14 @@ module model_run;
       $fatal(1, "model_run: %s holds no level", name);
   endtask
 
+  int step;
+
   initial begin
+    if ($value$plusargs("gain=%d", step)) begin
+      if (step < 0 || step > 3)
+        $fatal(1, "model_run: +gain=%0d is no gain step", step);
+      gain = 2'(step);
+    end
     if ($value$plusargs("params=%s", path))
       u_model.u_front.load(path);
     if ($value$plusargs("levels=%s", path)) begin
@@ -89,6 +101,8 @@ module model_run;
   int converted = 0;
 
   always @(posedge done) begin
+    if (gainq !== gain)
+      $fatal(1, "model_run: GAINQ is %b in a run at step %0d", gainq, gain);
     $fdisplay(output_file, "%0d", code);
     converted++;
     if (converted == conversions) begin

@@ -5,6 +5,9 @@ module sar9_front (
   input  logic        sample,
   input  logic [14:1] dp,          // low in the sampling state, b halves inverted ahead of the drivers
   input  logic [14:1] dn,
+  input  logic [14:1] dpb,         // array B, as array A's lines
+  input  logic [14:1] dnb,
+  input  logic        sell,        // VREFL on the drivers' rail
   input  real         level,       // differential input, V
   input  real         amplitude,   // differential sine, V peak
   input  real         frequency,   // Hz
@@ -18,12 +21,16 @@ module sar9_front (
   localparam real HALF_LSB  = 0.9 / 512.0;     // V, the input of the block run's decision time
   localparam real HIGH_TIME = 2.083333;        // ns of CLK high, while the bit latch is open
   localparam int  GRID      = 7;
+  localparam real B_SHARE   = 0.97 / 1.97;     // array B's share of a line pair, for the ideal steps
 
   // PARAMETERS
   // Ideal values until load() reads a block-run file: binary steps, settled
   // lines, a clean sampler and a quiet comparator with no offset.
   real step_p [1:14];              // top-plate step of each line, from its sampling state, V
   real step_n [1:14];
+  real stepb_p [1:14];             // the same for array B's lines
+  real stepb_n [1:14];
+  bit  low_reference;              // the block run's rail was VREFL
   real decide_grid [0:GRID-1];     // decision times of the settled tables, ns
   real settled_p [1:14][0:GRID-1]; // share of the step present at the next decision
   real settled_n [1:14][0:GRID-1];
@@ -51,8 +58,10 @@ module sar9_front (
 
   task automatic set_ideal(input real vref);
     for (int line = 1; line <= 14; line++) begin
-      step_p[line]    = (starts_high(line) ? -1.0 : 1.0) * vref * units(line) / 256.0;
+      step_p[line]    = (starts_high(line) ? -1.0 : 1.0) * vref * units(line) / 256.0 * (1.0 - B_SHARE);
       step_n[line]    = step_p[line];
+      stepb_p[line]   = step_p[line] * B_SHARE / (1.0 - B_SHARE);
+      stepb_n[line]   = stepb_p[line];
       for (int index = 0; index < GRID; index++) begin
         settled_p[line][index] = 1.0;
         settled_n[line][index] = 1.0;
@@ -62,8 +71,9 @@ module sar9_front (
       decide_grid[index] = 0.1 + 0.15 * index;
     foreach (sampler[k])
       sampler[k] = 0.0;
-    ct_p         = 5.2e-12;
-    ct_n         = 5.2e-12;
+    ct_p         = 10.3e-12;
+    ct_n         = 10.3e-12;
+    low_reference = 1'b0;
     temperature  = 27.0;
     offset       = 0.0;
     noise        = 0.0;
@@ -86,6 +96,7 @@ module sar9_front (
     string text, name;
     real   value;
     bit    seen [1:14];
+    bit    seen_b [1:14];
     bit    sampler_seen [0:7];
 
     file = $fopen(path, "r");
@@ -115,6 +126,11 @@ module sar9_front (
         seen[index]   = 1'b1;
       end else if ($sscanf(name, "step_n_%d", index) == 1 && index >= 1 && index <= 14)
         step_n[index] = value;
+      else if ($sscanf(name, "stepb_p_%d", index) == 1 && index >= 1 && index <= 14) begin
+        stepb_p[index] = value;
+        seen_b[index]  = 1'b1;
+      end else if ($sscanf(name, "stepb_n_%d", index) == 1 && index >= 1 && index <= 14)
+        stepb_n[index] = value;
       else if ($sscanf(name, "decide_grid_%d", point) == 1 && point >= 0 && point < GRID)
         decide_grid[point] = value * 1e9;
       else if ($sscanf(name, "sampler_%d", index) == 1 && index >= 0 && index <= 7) begin
@@ -132,6 +148,7 @@ module sar9_front (
           "tau_s":           tau = value * 1e9;
           "v_unresolved_v":  v_unresolved = value;
           "noise_on":        noise_on = value != 0.0;
+          "low_reference":   low_reference = value != 0.0;
           "seed":            seed = longint'(value);
           default: $fatal(1, "sar9_front: %s line %0d has unknown name %s", path, line, name);
         endcase
@@ -141,6 +158,9 @@ module sar9_front (
     foreach (seen[k])
       if (!seen[k])
         $fatal(1, "sar9_front: %s has no step_p_%0d", path, k);
+    foreach (seen_b[k])
+      if (!seen_b[k])
+        $fatal(1, "sar9_front: %s has no stepb_p_%0d", path, k);
     foreach (sampler_seen[k])
       if (!sampler_seen[k])
         $fatal(1, "sar9_front: %s has no sampler_%0d", path, k);
@@ -189,10 +209,11 @@ module sar9_front (
 
   // DAC
   // A line counts once it leaves its sampling state. One that moved since the
-  // last decision counts with its settled share, which also holds the VREF
-  // droop, read at the time that decision took.
-  logic [14:1] fresh_p, fresh_n;
-  logic [14:1] last_dp, last_dn;
+  // last decision counts with its settled share, which also holds the rail's
+  // droop, read at the time that decision took. Array B's lines take the
+  // shares of array A's, since the two move together wherever B switches.
+  logic [14:1] fresh_p, fresh_n, freshb_p, freshb_n;
+  logic [14:1] last_dp, last_dn, last_dpb, last_dnb;
   real         last_decide;
 
   function automatic real share(input real shares [0:GRID-1], input real decide);
@@ -213,6 +234,10 @@ module sar9_front (
         value += step_p[line] * (fresh_p[line] ? share(settled_p[line], last_decide) : 1.0);
       if (dn[line])
         value -= step_n[line] * (fresh_n[line] ? share(settled_n[line], last_decide) : 1.0);
+      if (dpb[line])
+        value += stepb_p[line] * (freshb_p[line] ? share(settled_p[line], last_decide) : 1.0);
+      if (dnb[line])
+        value -= stepb_n[line] * (freshb_n[line] ? share(settled_n[line], last_decide) : 1.0);
     end
     return value;
   endfunction
@@ -220,16 +245,24 @@ module sar9_front (
   initial begin
     fresh_p     = '0;
     fresh_n     = '0;
+    freshb_p    = '0;
+    freshb_n    = '0;
     last_dp     = '0;
     last_dn     = '0;
+    last_dpb    = '0;
+    last_dnb    = '0;
     last_decide = 0.0;
   end
 
-  always @(dp or dn) begin
-    fresh_p = fresh_p | (dp ^ last_dp);
-    fresh_n = fresh_n | (dn ^ last_dn);
-    last_dp = dp;
-    last_dn = dn;
+  always @(dp or dn or dpb or dnb) begin
+    fresh_p  = fresh_p | (dp ^ last_dp);
+    fresh_n  = fresh_n | (dn ^ last_dn);
+    freshb_p = freshb_p | (dpb ^ last_dpb);
+    freshb_n = freshb_n | (dnb ^ last_dnb);
+    last_dp  = dp;
+    last_dn  = dn;
+    last_dpb = dpb;
+    last_dnb = dnb;
   end
 
   // COMPARATOR
@@ -244,11 +277,18 @@ module sar9_front (
     outn = 1'b0;
   end
 
+  // The steps are those of the block run's rail, so a conversion on the
+  // other reference has no parameters here
   always @(posedge clkc) begin
     real decided, magnitude, delay;
+    if (sell !== low_reference)
+      $fatal(1, "sar9_front: SELL is %b in a conversion whose parameters are for %s", sell,
+             low_reference ? "VREFL" : "VREF");
     input_difference = top_difference();
-    fresh_p = '0;
-    fresh_n = '0;
+    fresh_p  = '0;
+    fresh_n  = '0;
+    freshb_p = '0;
+    freshb_n = '0;
     decided = input_difference - offset;
     if (noise_on)
       decided += noise * gauss();

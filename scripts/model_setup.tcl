@@ -162,8 +162,14 @@ proc model_setup::dc8_levels {root} {
 }
 
 # PARAMETERS
-proc model_setup::write_parameters {path parameters noise seed} {
+# A parameter file serves one gain step, whose DAC steps and rail it carries
+proc model_setup::write_parameters {path parameters noise seed {step 0}} {
     global env
+    set steps [dict get $parameters gain_steps]
+    if {![dict exists $steps $step]} {
+        error "the block runs give no gain step $step"
+    }
+    set values [dict get $steps $step]
     set channel [open $path w]
     set grid [dict get $parameters decide_grid_s]
     set index 0
@@ -172,12 +178,12 @@ proc model_setup::write_parameters {path parameters noise seed} {
         incr index
     }
     for {set line 1} {$line <= 14} {incr line} {
-        foreach name [list step_p_$line step_n_$line] {
-            puts $channel "$name [dict get $parameters $name]"
+        foreach name [list step_p_$line step_n_$line stepb_p_$line stepb_n_$line] {
+            puts $channel "$name [dict get $values $name]"
         }
         for {set index 0} {$index < [llength $grid]} {incr index} {
             foreach side {p n} {
-                puts $channel "settled_$side $line $index [dict get $parameters settled_${side}_${line}_$index]"
+                puts $channel "settled_$side $line $index [dict get $values settled_${side}_${line}_$index]"
             }
         }
     }
@@ -192,24 +198,41 @@ proc model_setup::write_parameters {path parameters noise seed} {
     foreach name {ct_p_f ct_n_f offset_v noise_v t_decide_s tau_s v_unresolved_v} {
         puts $channel "$name [dict get $parameters $name]"
     }
+    puts $channel "low_reference [dict get $values low_reference]"
     puts $channel "temperature_c $env(SIGNOFF_TEMP)"
     puts $channel "noise_on $noise"
     puts $channel "seed $seed"
     close $channel
 }
 
+# The rail's droop at the first decision is given in each step's LSB
 proc model_setup::print_parameters {parameters} {
+    set steps [dict get $parameters gain_steps]
     set settled 1.0
-    for {set line 1} {$line <= 14} {incr line} {
-        set settled [expr {min($settled, [dict get $parameters settled_p_$line], [dict get $parameters settled_n_$line])}]
+    dict for {step values} $steps {
+        for {set line 1} {$line <= 14} {incr line} {
+            set settled [expr {min($settled, [dict get $values settled_p_$line], [dict get $values settled_n_$line])}]
+        }
     }
     puts "settled_min = [format %.5f $settled]"
     puts "offset_mv = [format %.4f [expr {[dict get $parameters offset_v] * 1e3}]]"
     puts "noise_mv = [format %.4f [expr {[dict get $parameters noise_v] * 1e3}]]"
-    puts "vref_droop_mv = [format %.4f [dict get $parameters vref_droop_mv]]"
+    dict for {step values} $steps {
+        set lsb_mv [expr {2e3 * [full_scale $step] / 512}]
+        puts "rail_droop_lsb_g$step = [format %.4f [expr {[dict get $values vref_droop_mv] / $lsb_mv}]]"
+    }
     puts "sampler_residual_uv = [format %.3f [expr {[dict get $parameters sampler_residual_v] * 1e6}]]"
     puts "ct_ff = [format %.2f [expr {[dict get $parameters ct_p_f] * 1e15}]]"
     puts "logic_delay_ns = [format %.4f [expr {[dict get $parameters t_logic_s] * 1e9}]]"
+}
+
+# Nominal full scale of each gain step, V differential peak
+proc model_setup::full_scale {step} {
+    set scales {0.9 0.636 0.45 0.318}
+    if {![string is integer -strict $step] || $step < 0 || $step > 3} {
+        error "'$step' is no gain step"
+    }
+    return [lindex $scales $step]
 }
 
 # CONVERSIONS
@@ -223,22 +246,22 @@ proc model_setup::run {binary folder name arguments} {
     return [model_measure::read_codes $codes]
 }
 
-proc model_setup::convert {binary folder name levels} {
+proc model_setup::convert {binary folder name levels {step 0}} {
     set path [file join $folder $name.levels]
     set channel [open $path w]
     foreach level $levels {
         puts $channel [format %.9f $level]
     }
     close $channel
-    set codes [run $binary $folder $name [list +levels=$path]]
+    set codes [run $binary $folder $name [list +levels=$path +gain=$step]]
     if {[llength $codes] != [llength $levels]} {
         error "the model gave [llength $codes] codes for [llength $levels] levels on $name"
     }
     return $codes
 }
 
-proc model_setup::convert_sine {binary folder name count cycles amplitude} {
-    set codes [run $binary $folder $name [list +sine=$count +cycles=$cycles +amplitude=$amplitude]]
+proc model_setup::convert_sine {binary folder name count cycles amplitude {step 0}} {
+    set codes [run $binary $folder $name [list +sine=$count +cycles=$cycles +amplitude=$amplitude +gain=$step]]
     if {[llength $codes] != $count} {
         error "the model gave [llength $codes] codes for $count samples on $name"
     }

@@ -450,3 +450,39 @@ proc ::sar9::sample_lead {table level} {
   }
   return $least
 }
+
+# GAIN STEPS
+
+# Gain of a step against the 0 dB step in dB, from the code spans of inputs
+# at the same fractions of each step's full scale
+proc ::sar9::gain_db {span0 full_scale0 span full_scale} {
+  foreach value [list $span0 $full_scale0 $span $full_scale] {
+    if {![string is double -strict $value] || $value <= 0} {
+      error "'$value' is no positive span or full scale"
+    }
+  }
+  return [expr {20.0 * log10(($full_scale0 / $full_scale) * (double($span) / $span0))}]
+}
+
+# Largest code difference between the first conversion after a change of
+# step and a settled conversion of the same step and input. conversions is a
+# list of {step fraction code} in the order converted, and a conversion is
+# settled when the one before it had the same step.
+proc ::sar9::first_after_change {conversions} {
+  set worst {}
+  for {set index 1} {$index < [llength $conversions]} {incr index} {
+    lassign [lindex $conversions $index] step fraction code
+    if {$step == [lindex $conversions [expr {$index - 1}] 0]} continue
+    for {set other 1} {$other < [llength $conversions]} {incr other} {
+      lassign [lindex $conversions $other] twin_step twin_fraction twin_code
+      if {$twin_step != $step || abs($twin_fraction - $fraction) > 1e-3} continue
+      if {[lindex $conversions [expr {$other - 1}] 0] != $step} continue
+      set difference [expr {abs($code - $twin_code)}]
+      if {$worst eq "" || $difference > $worst} { set worst $difference }
+    }
+  }
+  if {$worst eq ""} {
+    error "no first conversion after a change has a settled twin"
+  }
+  return $worst
+}

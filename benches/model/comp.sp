@@ -40,8 +40,9 @@ vshiftp shiftp 0 0
 vshiftn shiftn 0 0
 rsp srcp inp 100
 rsn srcn inn 100
-ctp inp 0 5.4p
-ctn inn 0 5.4p
+* CT of both arrays on each input
+ctp inp 0 10.4p
+ctn inn 0 10.4p
 
 * COMPARATOR
 * OUTP and OUTN are taken after sar9_analog's own output buffers, at the controller's pins,
@@ -79,8 +80,8 @@ noise v(xdut.fp,xdut.fn) vinp lin 2 1g 2g
 setplot previous
 let noise_density = inoise_spectrum[0]
 print noise_density
-alter ctp = 5.4p
-alter ctn = 5.4p
+alter ctp = 10.4p
+alter ctn = 10.4p
 alter vclkhigh dc = 0
 alter rholdp = 1e12
 alter rholdn = 1e12

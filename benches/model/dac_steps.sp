@@ -1,7 +1,9 @@
 * CONVERTER
-xana vdd 0 vref vinp vinn clkc sample
+xana vdd 0 vref vrefl vinp vinn clkc sample sell
 + dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1
 + dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1
++ dpb14 dpb13 dpb12 dpb11 dpb10 dpb9 dpb8 dpb7 dpb6 dpb5 dpb4 dpb3 dpb2 dpb1
++ dnb14 dnb13 dnb12 dnb11 dnb10 dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dnb1
 + outp outn sar9_analog
 
 * SUPPLIES
@@ -9,6 +11,14 @@ Vvdd vdd 0 {vdd}
 Vbench vdd_bench 0 {vdd}
 Vvref vref_src 0 {vref}
 Rref vref_src vref 10
+Vvrefl vrefl_src 0 0.636
+Rrefl vrefl_src vrefl 10
+
+* GAIN STEP
+* The run's wrapper sets low_reference (VREFL on the rail) and b_moves (array B
+* switches with array A). Array B's lines follow A's or stay in their sampling
+* state, as the controller drives them.
+Vsell sell 0 {low_reference*vdd}
 
 * INPUTS AT VCM
 Vcm vcm 0 {vcm}
@@ -91,6 +101,36 @@ Vdn3 dn3 0 PWL(0 0 {db6} 0 {db6+edge} {vdd})
 Vdn2 dn2 0 PWL(0 0 {db7} 0 {db7+edge} {vdd})
 Vdp1 dp1 0 PWL(0 0 {db8} 0 {db8+edge} {vdd})
 
+* ARRAY B LINES
+Bdpb14 dpb14 0 V={b_moves}*v(dp14)
+Bdpb13 dpb13 0 V={b_moves}*v(dp13)
+Bdpb12 dpb12 0 V={b_moves}*v(dp12)
+Bdpb11 dpb11 0 V={b_moves}*v(dp11)
+Bdpb10 dpb10 0 V={b_moves}*v(dp10)
+Bdpb9 dpb9 0 V={b_moves}*v(dp9)
+Bdpb8 dpb8 0 V={b_moves}*v(dp8)
+Bdpb7 dpb7 0 V={b_moves}*v(dp7)
+Bdpb6 dpb6 0 V={b_moves}*v(dp6)
+Bdpb5 dpb5 0 V={b_moves}*v(dp5)
+Bdpb4 dpb4 0 V={b_moves}*v(dp4)
+Bdpb3 dpb3 0 V={b_moves}*v(dp3)
+Bdpb2 dpb2 0 V={b_moves}*v(dp2)
+Bdpb1 dpb1 0 V={b_moves}*v(dp1)
+Bdnb14 dnb14 0 V={b_moves}*v(dn14)
+Bdnb13 dnb13 0 V={b_moves}*v(dn13)
+Bdnb12 dnb12 0 V={b_moves}*v(dn12)
+Bdnb11 dnb11 0 V={b_moves}*v(dn11)
+Bdnb10 dnb10 0 V={b_moves}*v(dn10)
+Bdnb9 dnb9 0 V={b_moves}*v(dn9)
+Bdnb8 dnb8 0 V={b_moves}*v(dn8)
+Bdnb7 dnb7 0 V={b_moves}*v(dn7)
+Bdnb6 dnb6 0 V={b_moves}*v(dn6)
+Bdnb5 dnb5 0 V={b_moves}*v(dn5)
+Bdnb4 dnb4 0 V={b_moves}*v(dn4)
+Bdnb3 dnb3 0 V={b_moves}*v(dn3)
+Bdnb2 dnb2 0 V={b_moves}*v(dn2)
+Bdnb1 dnb1 0 V={b_moves}*v(dn1)
+
 .control
 set num_threads=1
 * Device bypass, KLU and the looser truncation tolerance cut the time of this deck to a
@@ -126,12 +166,12 @@ print slot
 print edge
 print first_a
 print first_b
-save v(xana.topp) v(xana.topn) v(vref)
+save v(xana.topp) v(xana.topn) v(xana.vrefd)
 tran 50p $&tstop 0 1n
 set wr_singlescale
 set wr_vecnames
 let topp = v(xana.topp)
 let topn = v(xana.topn)
-let vref_node = v(vref)
+let vref_node = v(xana.vrefd)
 wrdata dac_steps.txt topp topn vref_node
 .endc

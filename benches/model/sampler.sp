@@ -66,10 +66,12 @@ xswitchn vdd 0 vinn topn sample_buf sampleb_buf sar9_bootsw
 * ff_cold needs no gmin stepping.
 .nodeset v(xswitchp.npull)=0 v(xswitchn.npull)=0
 
-* ARRAY IN ITS SAMPLING STATE
+* ARRAYS IN THEIR SAMPLING STATE
 * a halves and lines 2 and 1 at VREF, b halves at ground
 xdac topp topn vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref vref
 + vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref vref 0 sar9_cdac
+xdacb topp topn vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref vref
++ vref 0 vref 0 vref 0 vref 0 vref 0 vref 0 vref vref 0 sar9_cdacb
 
 * COMPARATOR IN RESET
 xcomp vdd 0 0 topp topn outp outn sar9_comp
