@@ -1,5 +1,5 @@
 SHELL    := /bin/bash
-CELLS    := sar9_bootsw sar9_cdac sar9_drv sar9_comp sar9_decap
+CELLS    := sar9_bootsw sar9_cdac sar9_cdacb sar9_drv sar9_comp sar9_decap
 CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
@@ -53,13 +53,18 @@ build/model/model_run: $(MODEL_SOURCES)
 # Magic writes only the GDS; its log goes next to it.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/sar9_cdac.gds
+LAYOUTS := build/layout/sar9_cdac.gds build/layout/sar9_cdacb.gds
 
-build/layout/sar9_cdac.gds: layout/sar9_cdac.tcl
+layout: $(LAYOUTS)
+
+# One run of the script draws both arrays.
+$(LAYOUTS) &: layout/sar9_cdac.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
 	  || { cat build/layout/magic.log; exit 1; }
-	test -s $@ || { cat build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	for gds in $(LAYOUTS); do \
+	  test -s $$gds || { cat build/layout/magic.log; echo "magic wrote no $$gds"; exit 1; }; \
+	done
 
 # The layout picture in doc/, outside CI: the whole array over one corner
 layout-png: build/layout/sar9_cdac.gds
@@ -103,12 +108,14 @@ tcltest:
 	tclsh tests/all.tcl
 
 # CHECKS
-# Both configurations run whole even when the first fails, so one CI run shows every item.
+# Every configuration in signoff/ runs whole even when one fails, so one CI run
+# shows every item. The limits file is an include, not a configuration.
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 test: netlists cosim model layout
 	tclsh tests/all.tcl
 	status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/sar9_cdac.toml || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
