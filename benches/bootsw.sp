@@ -28,9 +28,10 @@ Xswp vdd_sw 0 vinp voutp sample sampleb sar9_bootsw
 Xswn vdd_sw 0 vinn voutn sample sampleb sar9_bootsw
 
 * TOP PLATE LOADS
-* One MIM plate stands for the 256 units and their wiring. Ccomp is the comparator input estimate.
-XCtp 0 voutp sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 MF=1
-XCtn 0 voutn sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 MF=1
+* One MIM plate stands for arrays A and B with their wiring, 10.6 pF at tt like the extracted pair.
+* Ccomp is the comparator input estimate.
+XCtp 0 voutp sky130_fd_pr__cap_mim_m3_1 W=72.5 L=72.5 MF=1
+XCtn 0 voutn sky130_fd_pr__cap_mim_m3_1 W=72.5 L=72.5 MF=1
 Ccompp voutp 0 25f
 Ccompn voutn 0 25f
 

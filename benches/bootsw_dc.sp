@@ -42,8 +42,9 @@ Rsrcp srcp vinp 100
 Rsrcn srcn vinn 100
 Xswp vdd 0 vinp voutp sample sampleb sar9_bootsw
 Xswn vdd 0 vinn voutn sample sampleb sar9_bootsw
-XCtp 0 voutp sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 MF=1
-XCtn 0 voutn sky130_fd_pr__cap_mim_m3_1 W=51.5 L=51.5 MF=1
+* One MIM plate for arrays A and B with their wiring, 10.6 pF at tt like the extracted pair
+XCtp 0 voutp sky130_fd_pr__cap_mim_m3_1 W=72.5 L=72.5 MF=1
+XCtn 0 voutn sky130_fd_pr__cap_mim_m3_1 W=72.5 L=72.5 MF=1
 Ccompp voutp 0 25f
 Ccompn voutn 0 25f
 

@@ -174,11 +174,13 @@ proc draw_array {cell unit_name unit_size} {
         # TOP PLATE
         # Each core column's contacts are joined by a narrow met4 link through
         # every row gap. A via4 in the gap over the last core row takes each
-        # column to a met5 bar, and a met5 finger crosses the ring.
+        # column to a met5 bar, and a met5 finger crosses the ring. The link
+        # starts on the first row's contact edge, which moves with the unit.
         set bar [expr {($ring_rows - 2) * $pitch_y + 3.14}]
+        set link_south [expr {$pitch_y + $unit_size - 0.2}]
         for {set col 1} {$col < $ring_cols - 1} {incr col} {
             set x [expr {$col * $pitch_x}]
-            rect $side metal4 [expr {$x + 1.25}] [expr {$pitch_y + 2.8}] [expr {$x + 1.75}] [expr {$north - 0.1}]
+            rect $side metal4 [expr {$x + 1.25}] $link_south [expr {$x + 1.75}] [expr {$north - 0.1}]
             rect $side via4 [expr {$x + 0.91}] [expr {$bar + 0.12}] [expr {$x + 2.09}] [expr {$bar + 1.30}]
         }
         rect $side metal5 [expr {$pitch_x + 0.79}] $bar [expr {($ring_cols - 2) * $pitch_x + 2.21}] [expr {$bar + 1.6}]

@@ -81,8 +81,8 @@ C {devices/ipin.sym} -440 -880 0 0 {name=pSAMPLE lab=SAMPLE}
 C {devices/ipin.sym} -440 -840 0 0 {name=pSAMPLEB lab=SAMPLEB}
 C {sky130_fd_pr/pfet_01v8.sym} 80 -900 0 0 {name=M3
 L=0.15
-W=8
-nf=2
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -94,15 +94,16 @@ spiceprefix=X
 C {devices/lab_pin.sym} 60 -900 0 0 {name=l1 lab=GATE}
 T {recharges CTOP to VDD while holding,
 well at CTOP so it stays off above VDD.
-8 um, so CTOP follows GATE down at turn-off
-and CTOP - GATE stays within VDD} 160 -970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -700 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {bootstrap capacitor, about 1 pF,
+16 um (twice the 18 um switch's), so CTOP
+follows GATE down at turn-off and
+CTOP - GATE stays within VDD} 160 -970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -700 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {bootstrap capacitor, about 2 pF,
 twenty times the GATE node, so the
 boost keeps about 0.9 of VDD} 130 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -400 0 0 {name=M2
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,27 +115,29 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 60 -400 0 0 {name=l2 lab=SAMPLEB}
 T {discharges CBOT while holding.
-Kept at 1 um: a faster CBOT fall at
-turn-off ties the sampling instant
-to the input (2 um cost 5 dB of THD)} 220 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -400 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {about 290 fF. Holds the well and the
+2 um, so CBOT falls at the same rate as
+with the 18 um switch: a faster fall at
+turn-off ties the sampling instant to
+the input (twice that width cost 5 dB
+of THD)} 220 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 -400 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {about 580 fF. Holds the well and the
 bottom plate still while GATE falls,
 so M1's body does not move through the
 sampling instant and the plate is not
 pulled below VSS at turn-off} -420 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} -320 -640 0 0 {name=D1
 model=well_pw2dn
-area=120
-perim=44
+area=240
+perim=64
 format="@name @pinlist @model area=@area perim=@perim"}
 T {isolated p-well at CBOT over deep
 n-well at VDD. It holds M1, M10, M6,
-M7, M12 and M9. Estimate 12 x 10 um,
+M7, M12 and M9. Estimate 20 x 12 um,
 area in um2 and perimeter in um} -300 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -740 2 1 {name=M5
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -147,7 +150,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 460 -740 0 0 {name=l3 lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -600 0 0 {name=M6
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,7 +163,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 460 -600 0 0 {name=l4 lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=M12
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +176,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l5 lab=CTOP}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -510 0 0 {name=M7
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -202,8 +205,8 @@ VIN-dependent PGATE load cost
 0.4 dB of THD} 850 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 860 -740 2 1 {name=M4
 L=0.15
-W=4
-nf=1
+W=8
+nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -216,7 +219,7 @@ T {passes CTOP onto GATE,
 sets the gate rise} 1000 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -420 0 0 {name=M10
 L=0.15
-W=2
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -232,8 +235,8 @@ T {pulls CBOT and the well
 to VIN while tracking} 1120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -250 1 0 {name=M1
 L=0.15
-W=18
-nf=4
+W=38
+nf=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -243,15 +246,17 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 -130 0 0 {name=l8 lab=CBOT}
-T {main switch, widest that keeps VOUT
-under 12 fF at ss_hot, low Vt for Ron,
-VOUT on the two inner drains. Body in
+T {main switch for both arrays on the
+top: Ron about 30 ohm at ss_hot, and the
+widest that keeps VOUT under 24 fF
+(12 fF for each array). Low Vt for Ron,
+VOUT on the four inner drains. Body in
 the CBOT well, so Vgs and Vbs hold
 still while tracking} 1340 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -600 0 0 {name=M9
 L=0.15
-W=20
-nf=4
+W=40
+nf=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -263,12 +268,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l10 lab=CBOT}
 T {gate at VDD shares the GATE
-discharge with M8. 20 um, so
+discharge with M8. 40 um, so
 NPULL stays within 1.95 V of
 the boosted GATE at turn-off} 1860 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -380 0 0 {name=M8
 L=0.15
-W=2
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -279,21 +284,22 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l11 lab=SAMPLEB}
-T {GATE pull-down. At 1 um
-the slower fall cost
-16 dB of THD. At 2.5 um,
-with M12 gated from VDD,
-the faster fall lifted
+T {GATE pull-down, scaled
+with the switch. With the
+18 um switch, 1 um cost
+16 dB of THD by its slower
+fall, and 2.5 um, with M12
+gated from VDD, lifted
 CTOP - GATE past 1.95 V
 at ff_cold_rchigh} 1700 -330 0 1 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 -380 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-T {about 34 fF. Keeps SAMPLEB's
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 -380 0 0 {name=C3 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
+T {about 68 fF. Keeps SAMPLEB's
 rising edge from lifting NPULL
 over VDD through M8 and M11} 1960 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 -900 0 0 {name=M11
 L=0.15
-W=8
-nf=2
+W=16
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -304,17 +310,17 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2160 -900 0 0 {name=l12 lab=SAMPLEB}
 T {holds NPULL at VDD while tracking.
-8 um also loads SAMPLEB, which keeps
+16 um also loads SAMPLEB, which keeps
 the driver's overshoot under 1.95 V} 2060 -950 0 1 0.2 0.2 {}
-C {devices/capa.sym} 300 -160 0 0 {name=CwGATE m=1 value=3f}
+C {devices/capa.sym} 300 -160 0 0 {name=CwGATE m=1 value=5f}
 C {devices/lab_pin.sym} 300 -190 0 0 {name=l13 lab=GATE}
-C {devices/capa.sym} 430 -160 0 0 {name=CwCTOP m=1 value=2f}
+C {devices/capa.sym} 430 -160 0 0 {name=CwCTOP m=1 value=3f}
 C {devices/lab_pin.sym} 430 -190 0 0 {name=l14 lab=CTOP}
-C {devices/capa.sym} 560 -160 0 0 {name=CwCBOT m=1 value=2f}
+C {devices/capa.sym} 560 -160 0 0 {name=CwCBOT m=1 value=3f}
 C {devices/lab_pin.sym} 560 -190 0 0 {name=l15 lab=CBOT}
 C {devices/capa.sym} 690 -160 0 0 {name=CwPGATE m=1 value=1f}
 C {devices/lab_pin.sym} 690 -190 0 0 {name=l16 lab=PGATE}
-C {devices/capa.sym} 820 -160 0 0 {name=CwVOUT m=1 value=1f}
+C {devices/capa.sym} 820 -160 0 0 {name=CwVOUT m=1 value=2f}
 C {devices/lab_pin.sym} 820 -190 0 0 {name=l17 lab=VOUT}
 T {wire estimates} 300 -250 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 760 -700 0 1 {name=l18 lab=PGATE}
