@@ -1,5 +1,5 @@
 SHELL    := /bin/bash
-CELLS    := sar9_bootsw sar9_cdac sar9_drv sar9_comp sar9_decap
+CELLS    := sar9_bootsw sar9_cdac sar9_drv sar9_comp sar9_decap sar9_refmux
 CONFIG   := signoff/sar9.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
@@ -124,7 +124,7 @@ drv-step: netlists layout
 	signoff sim $(CONFIG) drv_step --corner ss_cold
 
 # Every block bench at every corner, for the block tables in doc/blocks.rst: make -j8 blocks
-BLOCK_BENCHES := drv_step cdac_power bootsw bootsw_dc comp_speed
+BLOCK_BENCHES := drv_step cdac_power refmux bootsw bootsw_dc comp_speed
 CORNERS       := tt ss_hot ss_cold ff_cold
 BLOCK_RUNS    := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(CORNERS),build/blocks/$(bench)@$(corner).log))
 
