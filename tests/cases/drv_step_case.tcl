@@ -23,18 +23,29 @@ proc pulse {t start area} {
     return [expr {$x < 100e-12 ? $peak * $x / 100e-12 : $peak * (200e-12 - $x) / 100e-12}]
 }
 
-set step [open [file join $dir step.txt] w]
+# The run at VREFL steps by 1/sqrt(2) of the run at VREF, rail dip included.
+proc write_step {path scale count} {
+    global edge edge13 edge14 tau
+    set step [open $path w]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set settled [expr {$t < $edge ? 0.0 : 1 - exp(-($t - $edge) / $tau)}]
+        set topp [expr {0.9 - 0.2 * $scale * $settled}]
+        set topn [expr {0.9 + 0.2 * $scale * $settled}]
+        set rail [expr {$t < $edge ? 0.9 * $scale : (0.9 - 0.004 * exp(-($t - $edge) / 2e-9)) * $scale}]
+        set inp14 [ramp $t $edge14 1]
+        set inn13 [ramp $t $edge13 0]
+        set inp12 [ramp $t 10.6e-9 1]
+        puts $step [join [list $t $topp $t $topn $t $rail $t $inp14 $t $inn13 $t $inp12] " "]
+    }
+    close $step
+}
+write_step [file join $dir step_vref.txt] 1.0 1850
+write_step [file join $dir step_vrefl.txt] [expr {1 / sqrt(2)}] 1250
+
 set array [open [file join $dir array.txt] w]
 for {set k 0} {$k <= 1850} {incr k} {
     set t [expr {$k * 10e-12}]
-    set settled [expr {$t < $edge ? 0.0 : 1 - exp(-($t - $edge) / $tau)}]
-    set topp [expr {0.9 - 0.2 * $settled}]
-    set topn [expr {0.9 + 0.2 * $settled}]
-    set vref [expr {$t < $edge ? 0.9 : 0.9 - 0.004 * exp(-($t - $edge) / 2e-9)}]
-    set inp14 [ramp $t $edge14 1]
-    set inn13 [ramp $t $edge13 0]
-    set inp12 [ramp $t 10.6e-9 1]
-    puts $step [join [list $t $topp $t $topn $t $vref $t $inp14 $t $inn13 $t $inp12] " "]
 
     # whole-array step at 14 ns: bottom plates 0 to 0.9 V, tops by 0.99 of that
     set up [expr {$t < 14.05e-9 ? 0.0 : 1 - exp(-($t - 14.05e-9) / 0.2e-9)}]
@@ -45,5 +56,4 @@ for {set k 0} {$k <= 1850} {incr k} {
     }
     puts $array [join $row " "]
 }
-close $step
 close $array
