@@ -106,6 +106,7 @@ set settled [settled_at $time $vrefd $target $band $to_low $to_high]
 puts [format "to_vrefl_ns = %.3f" [expr {($settled - $to_low) * 1e9}]]
 set error [expr {abs([value_at $time $vrefd [expr {$to_low + $sampling}]] - $target) / (4 * $band)}]
 puts [format "sample_error_vrefl_lsb = %.4f" $error]
+set worst $error
 
 # Break before make: the time from the VREF switch's gate falling to 0.2 V over its source
 # to the VREFL switch's gate rising to 0.2 V over its own
@@ -122,6 +123,7 @@ set settled [settled_at $time $vrefd $target $band $to_high $end]
 puts [format "to_vref_ns = %.3f" [expr {($settled - $to_high) * 1e9}]]
 set error [expr {abs([value_at $time $vrefd [expr {$to_high + $sampling}]] - $target) / (4 * $band)}]
 puts [format "sample_error_vref_lsb = %.4f" $error]
+puts [format "sample_error_lsb = %.4f" [expr {max($worst, $error)}]]
 
 set off [crossing $time $gl [expr {[value_at $time $vrefl $to_high] + 0.2}] fall $to_high]
 set on [crossing $time $gh [expr {[value_at $time $vrefl $to_high] + 0.2}] rise $to_high]
