@@ -17,14 +17,14 @@ xdecap vrefd VSS sar9_decap
 
 * ARRAY A
 xdac TOPP TOPN bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 VSS sar9_cdac
-xdriverp vrefd VSS gp14 gp13 gp12 gp11 gp10 gp9 gp8 gp7 gp6 gp5 gp4 gp3 gp2 gp1 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 sar9_drv
-xdrivern vrefd VSS gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 sar9_drv
+xdriverp VDD vrefd VSS gp14 gp13 gp12 gp11 gp10 gp9 gp8 gp7 gp6 gp5 gp4 gp3 gp2 gp1 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 sar9_drv
+xdrivern VDD vrefd VSS gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 sar9_drv
 
 * ARRAY B
 * Switches with array A at 0 and +3 dB and holds its sampling state at +6 and +9 dB
 xdacb TOPP TOPN bpb14 bpb13 bpb12 bpb11 bpb10 bpb9 bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 VSS sar9_cdacb
-xdriverpb vrefd VSS gpb14 gpb13 gpb12 gpb11 gpb10 gpb9 gpb8 gpb7 gpb6 gpb5 gpb4 gpb3 gpb2 gpb1 bpb14 bpb13 bpb12 bpb11 bpb10 bpb9 bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 sar9_drv
-xdrivernb vrefd VSS gnb14 gnb13 gnb12 gnb11 gnb10 gnb9 gnb8 gnb7 gnb6 gnb5 gnb4 gnb3 gnb2 gnb1 bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 sar9_drv
+xdriverpb VDD vrefd VSS gpb14 gpb13 gpb12 gpb11 gpb10 gpb9 gpb8 gpb7 gpb6 gpb5 gpb4 gpb3 gpb2 gpb1 bpb14 bpb13 bpb12 bpb11 bpb10 bpb9 bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 sar9_drv
+xdrivernb VDD vrefd VSS gnb14 gnb13 gnb12 gnb11 gnb10 gnb9 gnb8 gnb7 gnb6 gnb5 gnb4 gnb3 gnb2 gnb1 bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 sar9_drv
 
 * DRIVER GATES
 * The a halves and the monotonic lines take a buffer. The b halves take an
