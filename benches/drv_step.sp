@@ -25,13 +25,13 @@ Xcdac topp topn bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1
 + bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 sar9_cdac
 
 * ARRAY B
-* Stand-in until sar9_cdacb lands: a second sar9_cdac, switching with array A as at 0 and +3 dB.
+* Array B, switching with array A as at 0 and +3 dB.
 Xdrvpb vdd vrefd 0 inpb14 inpb13 inpb12 inpb11 inpb10 inpb9 inpb8 inpb7 inpb6 inpb5 inpb4 inpb3 inpb2 inpb1
 + bpb14 bpb13 bpb12 bpb11 bpb10 bpb9 bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 sar9_drv
 Xdrvnb vdd vrefd 0 innb14 innb13 innb12 innb11 innb10 innb9 innb8 innb7 innb6 innb5 innb4 innb3 innb2 innb1
 + bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 sar9_drv
 Xcdacb topp topn bpb14 bpb13 bpb12 bpb11 bpb10 bpb9 bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1
-+ bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 0 sar9_cdac
++ bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 0 sar9_cdacb
 
 * TOP-PLATE LOADS
 * The switch's drain budget is 12 fF for each array on the tops.

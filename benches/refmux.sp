@@ -34,7 +34,7 @@ Xdrvn vdd vrefd 0 lines_low lines_high lines_low lines_high lines_low lines_high
 + bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 sar9_drv
 Xcdac topp topn bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1
 + bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 0 sar9_cdac
-* Stand-in until sar9_cdacb lands: a second sar9_cdac with its own pair of drivers.
+* Array B with its own pair of drivers.
 Xdrvpb vdd vrefd 0 lines_low lines_high lines_low lines_high lines_low lines_high lines_low lines_high
 + lines_low lines_high lines_low lines_high lines_low lines_low
 + bpb14 bpb13 bpb12 bpb11 bpb10 bpb9 bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1 sar9_drv
@@ -42,7 +42,7 @@ Xdrvnb vdd vrefd 0 lines_low lines_high lines_low lines_high lines_low lines_hig
 + lines_low lines_high lines_low lines_high lines_low lines_low
 + bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 sar9_drv
 Xcdacb topp topn bpb14 bpb13 bpb12 bpb11 bpb10 bpb9 bpb8 bpb7 bpb6 bpb5 bpb4 bpb3 bpb2 bpb1
-+ bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 0 sar9_cdac
++ bnb14 bnb13 bnb12 bnb11 bnb10 bnb9 bnb8 bnb7 bnb6 bnb5 bnb4 bnb3 bnb2 bnb1 0 sar9_cdacb
 
 * TRACKING TOPS
 * The rail moves while the converter samples. An nfet_01v8_lvt of about 32 ohm on each top stands
