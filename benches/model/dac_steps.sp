@@ -162,12 +162,14 @@ alter Rfixp = 10g
 alter @Iacn[acmag] = 0
 
 * STEPS
+* The step is held to 250 ps. With both arrays the rail recovers over about
+* 2 ns, and at 1 ns steps the tops' tail between points read as no settling.
 print slot
 print edge
 print first_a
 print first_b
 save v(xana.topp) v(xana.topn) v(xana.vrefd)
-tran 50p $&tstop 0 1n
+tran 50p $&tstop 0 250p
 set wr_singlescale
 set wr_vecnames
 let topp = v(xana.topp)
