@@ -24,15 +24,15 @@ build/%.spice: xschem/%.sch | build/xschem-home/.xschem
 # CONTROLLER
 # vlnggen takes its output name from a .v file and names the library .so here.
 # d_cosim lists outputs in the order of Verilator's header, so the benches
-# depend on that order: result (code, done) first, then dout.
+# depend on that order: result (code, done) first, then dout, then doutb.
 build/sar_ctrl.so: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/sar_ctrl_cosim.sv ../../rtl/sar_ctrl.sv > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; echo "vlnggen built no library"; exit 1; }
-	printf 'VL_DATA(16,result,9,0)\nVL_DATA(,dout,31,0)\n' | cmp - <(grep VL_DATA build/cosim/_obj_dir/outputs.h) \
+	printf 'VL_DATA(16,result,9,0)\nVL_DATA(,dout,31,0)\nVL_DATA(,doutb,30,0)\n' | cmp - <(grep VL_DATA build/cosim/_obj_dir/outputs.h) \
 	  || { echo "d_cosim output order changed: see build/cosim/_obj_dir/outputs.h"; exit 1; }
-	printf 'VL_DATA(8,din,3,0)\n' | cmp - <(grep VL_DATA build/cosim/_obj_dir/inputs.h) \
+	printf 'VL_DATA(8,din,5,0)\n' | cmp - <(grep VL_DATA build/cosim/_obj_dir/inputs.h) \
 	  || { echo "d_cosim input order changed: see build/cosim/_obj_dir/inputs.h"; exit 1; }
 	cp build/cosim/.so $@
 

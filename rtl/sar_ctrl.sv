@@ -5,12 +5,17 @@ module sar_ctrl (
   input  logic        rst_n,
   input  logic        outp,        // comparator, return to zero
   input  logic        outn,
+  input  logic [1:0]  gain,        // range step, taken as SAMPLE rises
   output logic        sample,
   output logic        clkc,        // comparator clock
   output logic [14:1] dp,          // b half lines are inverted in sar9_analog
   output logic [14:1] dn,
+  output logic [14:1] dpb,         // array B, line for line as dp and dn
+  output logic [14:1] dnb,
+  output logic        sell,        // drivers' rail on VREFL
   output logic [8:0]  code,
-  output logic        done
+  output logic        done,
+  output logic [1:0]  gainq        // step of the conversion in CODE
 );
 
   // SEQUENCE
@@ -28,6 +33,8 @@ module sar_ctrl (
   logic       clear_n;             // line latches released, from a cycle before decision 1
   logic       copied;              // decisions 1 to 8 wait in the copy
   logic       keep_last;           // decision 9's pair holds
+  logic [1:0] step_gain;           // range step of the conversion that samples now
+  logic [8:1] pointer_b;           // array B's own pointer, empty at +6 and +9 dB
 
   always_comb begin
     unique case (step)
@@ -47,6 +54,8 @@ module sar_ctrl (
       pointer    <= '0;
       copied     <= 1'b0;
       keep_last  <= 1'b0;
+      step_gain  <= 2'b00;
+      pointer_b  <= '0;
     end else begin
       step       <= step_next;
       sample     <= step == 4'd10 || step == LAST || step == 4'd0 || step == HOLD_B;
@@ -57,8 +66,16 @@ module sar_ctrl (
         pointer[step] <= 1'b1;
       copied     <= pointer[9];
       keep_last  <= step >= 4'd1 && step <= 4'd10;
+      if (step == 4'd10 || step == HOLD_B)
+        step_gain <= gain;
+      pointer_b  <= '0;
+      if (step >= 4'd1 && step <= 4'd8 && !step_gain[1])
+        pointer_b[step] <= 1'b1;
     end
   end
+
+  // SELL moves only while the tops track, so the rail settles before the hold
+  assign sell = step_gain[0];
 
   // COMPARATOR CLOCK
   // CLKC leaves through a latch-based gate on the same tree as the line
@@ -78,29 +95,39 @@ module sar_ctrl (
   // in its own decision. They are cleared through their own reset from
   // SAMPLE's rise, so the lines are in their sampling state even while the
   // comparator's last decision is still on OUTP or OUTN, and D carries no
-  // gate. The clear has its own register for its 28 loads and lets go a
-  // cycle before decision 1, while every latch is closed.
+  // gate. The clear lets go a cycle before decision 1, while every latch is
+  // closed.
   logic [9:1] open;
+  logic [8:1] open_b;
 
   for (genvar k = 1; k <= 9; k++) begin : g_open
     assign open[k] = clk && pointer[k];
   end
 
-  // Line 16-2k is the a half and 15-2k the b half of the pair switched after
-  // decision k. The a half and the other side's b half take the same output
-  // in latches of their own, so each port sees one latch and one line load.
-  for (genvar k = 1; k <= 6; k++) begin : g_pair
-    sar_line_latch u_a_p (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dp[16-2*k]));
-    sar_line_latch u_a_n (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dn[16-2*k]));
-    sar_line_latch u_b_p (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dp[15-2*k]));
-    sar_line_latch u_b_n (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dn[15-2*k]));
+  // Array B's gates follow its own pointer, which stays empty at +6 and +9 dB,
+  // so its lines hold their sampling state there. Its latches are array A's
+  // and open on the same edge.
+  for (genvar k = 1; k <= 8; k++) begin : g_open_b
+    assign open_b[k] = clk && pointer_b[k];
   end
 
-  // Lines 2 and 1 are the monotonic capacitors of decisions 7 and 8
-  for (genvar k = 7; k <= 8; k++) begin : g_single
-    sar_line_latch u_p (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dp[9-k]));
-    sar_line_latch u_n (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dn[9-k]));
-  end
+  sar_line_array u_lines_a (
+    .outp    (outp),
+    .outn    (outn),
+    .open    (open[8:1]),
+    .clear_n (clear_n),
+    .dp      (dp),
+    .dn      (dn)
+  );
+
+  sar_line_array u_lines_b (
+    .outp    (outp),
+    .outn    (outn),
+    .open    (open_b),
+    .clear_n (clear_n),
+    .dp      (dpb),
+    .dn      (dnb)
+  );
 
   // Decision 9 drives no line and holds until the code loads
   logic high_last, low_last;
@@ -131,11 +158,14 @@ module sar_ctrl (
   endfunction
 
   // Decisions 1 to 8 are copied as their latches clear at SAMPLE's rise, and
-  // the code loads a cycle later. The copy taps the b half lines, whose kit
-  // cells load them less than the a halves' buffers. Both registers idle for the rest of the
-  // conversion, so their falling-edge clocks are gated.
+  // the code loads a cycle later. The copy taps array A's b half lines, whose
+  // kit cells load them less than the a halves' buffers. The step is copied
+  // on the same edge, before the next conversion's step replaces it, so GAINQ
+  // names the step that the code was converted in. Both registers idle for
+  // the rest of the conversion, so their falling-edge clocks are gated.
   logic       copy_clock, code_clock;
   logic [8:1] high_copy, low_copy;
+  logic [1:0] step_copy;
   logic       loaded;
 
   sar_clock_gate u_copy_gate (
@@ -159,13 +189,17 @@ module sar_ctrl (
     low_copy[7]  <= dn[2];
     high_copy[8] <= dp[1];
     low_copy[8]  <= dn[1];
+    step_copy    <= step_gain;
   end
 
   always_ff @(posedge code_clock or negedge rst_n) begin
-    if (!rst_n)
-      code <= '0;
-    else
-      code <= resolved_code({high_last, high_copy}, {low_last, low_copy});
+    if (!rst_n) begin
+      code  <= '0;
+      gainq <= 2'b00;
+    end else begin
+      code  <= resolved_code({high_last, high_copy}, {low_last, low_copy});
+      gainq <= step_copy;
+    end
   end
 
   // DONE rises half a cycle after the code load, so CODE has that long to settle
@@ -205,6 +239,34 @@ module sar_clock_gate (
 
   assign gated = clock && enable_held;
 `endif
+
+endmodule
+
+// The 28 line latches of one array.
+module sar_line_array (
+  input  logic        outp,
+  input  logic        outn,
+  input  logic [8:1]  open,        // gate of decision k's latches
+  input  logic        clear_n,
+  output logic [14:1] dp,
+  output logic [14:1] dn
+);
+
+  // Line 16-2k is the a half and 15-2k the b half of the pair switched after
+  // decision k. The a half and the other side's b half take the same output
+  // in latches of their own, so each port sees one latch and one line load.
+  for (genvar k = 1; k <= 6; k++) begin : g_pair
+    sar_line_latch u_a_p (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dp[16-2*k]));
+    sar_line_latch u_a_n (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dn[16-2*k]));
+    sar_line_latch u_b_p (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dp[15-2*k]));
+    sar_line_latch u_b_n (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dn[15-2*k]));
+  end
+
+  // Lines 2 and 1 are the monotonic capacitors of decisions 7 and 8
+  for (genvar k = 7; k <= 8; k++) begin : g_single
+    sar_line_latch u_p (.d(outp), .gate(open[k]), .clear_n(clear_n), .q(dp[9-k]));
+    sar_line_latch u_n (.d(outn), .gate(open[k]), .clear_n(clear_n), .q(dn[9-k]));
+  end
 
 endmodule
 
