@@ -11,6 +11,9 @@ module logic_bench;
   localparam int  RANDOM_CONVERSIONS = 1000;
   localparam int  SHOWN_FAILURES     = 10;
   localparam int  STALL_CYCLES       = 40;
+  localparam real GAIN_DELAY         = 0.5;      // ns, GAIN moves this long after CLK rises
+  localparam int  MINIMUM_PER_STEP   = 100;      // checked conversions in each range step
+  localparam int  MINIMUM_CHANGES    = 300;      // conversions in another step than the one before
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -18,20 +21,28 @@ module logic_bench;
   logic        sample, clkc, decided_p, decided_n, done;
   logic        outp = 1'b0;
   logic        outn = 1'b0;
-  logic [14:1] dp, dn;
+  logic [1:0]  gain = 2'b00;
+  logic [14:1] dp, dn, dpb, dnb;
+  logic        sell;
   logic [8:0]  code;
+  logic [1:0]  gainq;
 
   sar_ctrl u_ctrl (
     .clk    (clk),
     .rst_n  (rst_n),
     .outp   (outp),
     .outn   (outn),
+    .gain   (gain),
     .sample (sample),
     .clkc   (clkc),
     .dp     (dp),
     .dn     (dn),
+    .dpb    (dpb),
+    .dnb    (dnb),
+    .sell   (sell),
     .code   (code),
-    .done   (done)
+    .done   (done),
+    .gainq  (gainq)
   );
 
   sar9_front u_front (
@@ -116,6 +127,7 @@ module logic_bench;
     int         decisions;
     int         undecided;
     logic [8:0] expected;
+    logic [1:0] step;              // GAIN at the edge where SAMPLE rose
   } conversion_t;
 
   localparam int CURRENT  = 0;
@@ -130,6 +142,10 @@ module logic_bench;
   bit  carried = 1'b0;            // a fault seen in reset, owed to the next conversion
   bit  reported = 1'b0;           // checks still pending at $finish are dropped
   real code_changed = -1.0;
+  int  step_conversions [4] = '{0, 0, 0, 0};
+  int  step_changes = 0;
+  bit  step_known = 1'b0;         // the last shown conversion followed without a reset
+  logic [1:0] last_step;
 
   function automatic void complain(input int which, input string text);
     if (reported)
@@ -182,14 +198,18 @@ module logic_bench;
   end
 
   always @(posedge rst_n) begin
+    step_known = 1'b0;
     open_record(HOLD);
     slot[CURRENT].released = $realtime;
   end
 
   // SAMPLING STATE
-  // In reset, in the hold after it and while SAMPLE is high every line must
-  // be 0, and CLKC must stay low outside the decisions.
-  always @(clk or dp or dn or sample or clkc or rst_n) begin
+  // In reset, in the hold after it and while SAMPLE is high every line of
+  // both arrays must be 0, and CLKC must stay low outside the decisions.
+  // SELL is 0 until the first step is taken and then the step's bit 0. In a
+  // conversion at 0 or +3 dB array B's lines equal array A's at every
+  // instant, and at +6 or +9 dB they stay in their sampling state.
+  always @(clk or dp or dn or dpb or dnb or sell or sample or clkc or rst_n) begin
     #(SETTLE);
     if (!rst_n || slot[CURRENT].phase == HOLD) begin
       if (sample)
@@ -199,6 +219,22 @@ module logic_bench;
     end
     if ((!rst_n || slot[CURRENT].phase == HOLD || sample) && (dp !== '0 || dn !== '0))
       complain(CURRENT, $sformatf("lines are not in their sampling state (DP %014b, DN %014b)", dp, dn));
+    if ((!rst_n || slot[CURRENT].phase == HOLD || sample) && (dpb !== '0 || dnb !== '0))
+      complain(CURRENT, $sformatf("array B's lines are not in their sampling state (DPB %014b, DNB %014b)",
+                                  dpb, dnb));
+    if (!rst_n || slot[CURRENT].phase == HOLD) begin
+      if (sell !== 1'b0)
+        complain(CURRENT, "SELL is not 0 in reset or in the hold after it");
+    end else if (slot[CURRENT].phase inside {TRACK, DECIDE}) begin
+      if (sell !== slot[CURRENT].step[0])
+        complain(CURRENT, $sformatf("SELL is %b in a conversion at step %02b", sell, slot[CURRENT].step));
+      if (slot[CURRENT].phase == DECIDE && slot[CURRENT].step[1] && (dpb !== '0 || dnb !== '0))
+        complain(CURRENT, $sformatf("array B switched at step %02b (DPB %014b, DNB %014b)",
+                                    slot[CURRENT].step, dpb, dnb));
+      if (slot[CURRENT].phase == DECIDE && !slot[CURRENT].step[1] && (dpb !== dp || dnb !== dn))
+        complain(CURRENT, $sformatf("array B's lines differ from array A's at step %02b (DPB %014b, DP %014b, DNB %014b, DN %014b)",
+                                    slot[CURRENT].step, dpb, dp, dnb, dn));
+    end
     if (clkc !== 1'b0 && (!rst_n || slot[CURRENT].phase != DECIDE))
       complain(CURRENT, "CLKC is high outside the decisions of a conversion");
   end
@@ -238,6 +274,7 @@ module logic_bench;
       open_record(TRACK);
     end
     slot[CURRENT].track_start = $realtime;
+    slot[CURRENT].step        = gain;
   end
 
   // The front holds the input on this edge, so the expected code is fixed here
@@ -320,6 +357,17 @@ module logic_bench;
     code_changed = $realtime;
   end
 
+  always @(gainq) begin
+    if (rst_n) begin
+      if (!(slot[FINISHED].phase inside {ENDED, LOADED}
+            && near($realtime, slot[FINISHED].ended + PERIOD)))
+        complain(FINISHED, "GAINQ changed away from the falling edge a cycle after SAMPLE rose");
+      if (done)
+        complain(FINISHED, "GAINQ changed while DONE was high");
+    end
+    code_changed = $realtime;
+  end
+
   always @(posedge done) begin
     if (slot[FINISHED].phase != LOADED)
       complain(CURRENT, "DONE rose with no conversion loaded");
@@ -336,8 +384,15 @@ module logic_bench;
         complain(FINISHED, $sformatf("code %0d for %0.6f V (dead band %0.6f V), expected %0d",
                                      code, slot[FINISHED].input_level, slot[FINISHED].dead_band,
                                      slot[FINISHED].expected));
+      if (gainq !== slot[FINISHED].step)
+        complain(FINISHED, $sformatf("GAINQ %02b for a conversion at step %02b", gainq, slot[FINISHED].step));
       if (slot[FINISHED].undecided > 0)
         unresolved_seen++;
+      step_conversions[slot[FINISHED].step]++;
+      if (step_known && slot[FINISHED].step != last_step)
+        step_changes++;
+      last_step  = slot[FINISHED].step;
+      step_known = 1'b1;
     end
   end
 
@@ -385,11 +440,15 @@ module logic_bench;
   int resets = 0;
   int unresolved_planned = 0;
 
+  function automatic real uniform_from(ref longint unsigned state);
+    state ^= state >> 12;
+    state ^= state << 25;
+    state ^= state >> 27;
+    return real'((state * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0;
+  endfunction
+
   function automatic real uniform();
-    seed ^= seed >> 12;
-    seed ^= seed << 25;
-    seed ^= seed >> 27;
-    return real'((seed * 64'h2545F4914F6CDD1D) >> 11) / 9007199254740992.0;
+    return uniform_from(seed);
   endfunction
 
   // Inputs at least 0.02 LSB from every threshold, up to 0.1 V past either end
@@ -415,6 +474,19 @@ module logic_bench;
     u_front.v_unresolved = dead_band;
     issued++;
   endtask
+
+  // RANGE STEPS
+  // GAIN moves after a random rising edge, about once a conversion, from a
+  // generator of its own, so the input sequence above is unchanged and a
+  // change lands in every cycle of a conversion over the run.
+  longint unsigned gain_seed = 64'd2463534242;
+
+  always @(posedge clk) begin
+    if (uniform_from(gain_seed) < 1.0 / 12.0) begin
+      #(GAIN_DELAY);
+      gain = 2'(int'($floor(uniform_from(gain_seed) * 4.0)));
+    end
+  end
 
   real ends [12] = '{-0.9, -0.9 + 0.5 * LSB, -0.9 + 1.5 * LSB, -0.95, -1.8,
                    0.9, 0.9 - 0.5 * LSB, 0.9 - 1.5 * LSB, 0.95, 1.8,
@@ -497,6 +569,17 @@ module logic_bench;
     if (!stalled && unresolved_seen != unresolved_planned) begin
       $display("failure: %0d conversions had an undecided decision, %0d were planned",
                unresolved_seen, unresolved_planned);
+      failures++;
+    end
+    for (int step = 0; step < 4; step++)
+      if (!stalled && step_conversions[step] < MINIMUM_PER_STEP) begin
+        $display("failure: %0d conversions at step %02b, fewer than %0d", step_conversions[step],
+                 2'(step), MINIMUM_PER_STEP);
+        failures++;
+      end
+    if (!stalled && step_changes < MINIMUM_CHANGES) begin
+      $display("failure: %0d changes of step between conversions, fewer than %0d", step_changes,
+               MINIMUM_CHANGES);
       failures++;
     end
     $display("failures = %0d", failures);

@@ -14,21 +14,28 @@ module reset_test;
   logic        rst_n = 1'bx;
   logic        outp = 1'bx;
   logic        outn = 1'bx;
-  logic        sample, clkc, done;
-  logic [14:1] dp, dn;
+  logic [1:0]  gain = 2'bxx;
+  logic        sample, clkc, done, sell;
+  logic [14:1] dp, dn, dpb, dnb;
   logic [8:0]  code;
+  logic [1:0]  gainq;
 
   sar_ctrl u_ctrl (
     .clk    (clk),
     .rst_n  (rst_n),
     .outp   (outp),
     .outn   (outn),
+    .gain   (gain),
     .sample (sample),
     .clkc   (clkc),
     .dp     (dp),
     .dn     (dn),
+    .dpb    (dpb),
+    .dnb    (dnb),
+    .sell   (sell),
     .code   (code),
-    .done   (done)
+    .done   (done),
+    .gainq  (gainq)
   );
 
   // COMPARATOR
@@ -85,8 +92,12 @@ module reset_test;
     tally("CLKC", {13'd0, clkc}, 1);
     tally("DP", dp, 14);
     tally("DN", dn, 14);
+    tally("DPB", dpb, 14);
+    tally("DNB", dnb, 14);
+    tally("SELL", {13'd0, sell}, 1);
     tally("CODE", {5'd0, code}, 9);
     tally("DONE", {13'd0, done}, 1);
+    tally("GAINQ", {12'd0, gainq}, 2);
     checks++;
   endtask
 
@@ -125,13 +136,18 @@ module reset_test;
     end
   end
 
+  // GAIN steps through 01, 10, 11 and 00 at every DONE, so SELL and both
+  // arrays' lines take each state
   always @(posedge done)
-    if (rst_n === 1'b1)
+    if (rst_n === 1'b1) begin
       dones++;
+      gain = gain + 2'd1;
+    end
 
   initial begin
     #(RESET_TIME);
     rst_n = 1'b0;
+    gain  = 2'b01;
     #(CLOCK_START - RESET_TIME + 8.5 * HALF_PERIOD);
     rst_n = 1'b1;
     repeat (40) @(posedge clk);
