@@ -66,12 +66,14 @@ if {[namespace exists ::ord]} {
         return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
     }
 
-    # Line ports and the comparator output each one takes
+    # Line ports of both arrays and the comparator output each one takes
     set line_sources {}
-    for {set line 1} {$line <= 14} {incr line} {
-        set same [expr {$line <= 2 || $line % 2 == 0}]
-        dict set line_sources "dp\[$line\]" [expr {$same ? "outp" : "outn"}]
-        dict set line_sources "dn\[$line\]" [expr {$same ? "outn" : "outp"}]
+    foreach suffix {{} b} {
+        for {set line 1} {$line <= 14} {incr line} {
+            set same [expr {$line <= 2 || $line % 2 == 0}]
+            dict set line_sources "dp$suffix\[$line\]" [expr {$same ? "outp" : "outn"}]
+            dict set line_sources "dn$suffix\[$line\]" [expr {$same ? "outn" : "outp"}]
+        }
     }
 
     # SETUP AND HOLD
@@ -146,8 +148,10 @@ if {[namespace exists ::ord]} {
             : [arrival [get_ports clkc] clkc fall fall] - $half - $tree_fall}]
         dict set delays sample_$transition \
             [expr {[arrival [get_ports sample] clk fall $transition] - $half - $tree_fall}]
+        dict set delays sell_$transition \
+            [expr {[arrival [get_ports sell] clk fall $transition] - $half - $tree_fall}]
         dict set delays code_$transition \
-            [expr {[arrival [get_ports {code[*]}] clk fall $transition] - $half - $tree_fall}]
+            [expr {[arrival [get_ports {code[*] gainq[*]}] clk fall $transition] - $half - $tree_fall}]
         dict set delays done_$transition [expr {[arrival [get_ports done] clk rise $transition] - $tree_rise}]
     }
     dict for {name value} $delays {
