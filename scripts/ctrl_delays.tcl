@@ -1,7 +1,7 @@
 namespace eval ctrl_delays {
     variable corners {slow typ fast}
-    variable groups {tree_rise tree_fall sample_rise sample_fall clkc_rise clkc_fall
-        line_rise line_fall code_rise code_fall done_rise done_fall}
+    variable groups {tree_rise tree_fall sample_rise sample_fall sell_rise sell_fall
+        clkc_rise clkc_fall line_rise line_fall code_rise code_fall done_rise done_fall}
 }
 
 # The comparator outputs' routed input net, in pF, which the benches hang on
