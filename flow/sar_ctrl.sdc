@@ -22,10 +22,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {outp outn}]
 
 # A line must be at its kit buffer early enough for the DAC to settle before
 # the next CLKC rise: 0.31 ns of buf_12 into the line 14 driver (dc8
-# logic_ns of 1.29 ns at ss_cold less the 0.98 ns line delay of this flow's
-# slow corner) and 1.28 ns from the driver input to 1/4 LSB (drv_step
-# settle_ns at ss_cold, cap high). A line changes only after its own
-# decision, so it has no hold requirement. Array B's lines drive the same
+# logic_ns of 1.29 ns at ss_cold less the 0.98 ns line delay that this
+# flow's slow corner gave before array B) and 1.28 ns from the driver input
+# to 1/4 LSB (drv_step settle_ns at ss_cold, cap high). A line changes only
+# after its own decision, so it has no hold requirement. Array B's lines drive the same
 # kit cells and drivers as array A's.
 set_output_delay -clock clkc -max 1.59 [get_ports {dp[*] dn[*] dpb[*] dnb[*]}]
 set_output_delay -clock clkc -min 0 [get_ports {dp[*] dn[*] dpb[*] dnb[*]}]
