@@ -34,10 +34,13 @@ VINN inn_src 0 PWL(0 {vcm-(code0-256)*lsb/2}
 + 386.5n {vcm-(code7-256)*lsb/2} 388.5n {vcm-(code8-256)*lsb/2})
 
 .control
+* KLU and device bypass with a 50 ps step give dc8 the same codes and figures
+* as the default solver at 20 ps (tt), in 10 CPU minutes instead of 25
+option klu bypass=1
 save v(inp_src) v(inn_src) v(vdd) v(vref_src) v(vrefl_src) i(Vvdd) i(Vvref) i(Vvrefl) v(clkc_a) v(outn) v(xana.gn14)
 + v(xana.topp) v(xana.topn) v(xana.sample_buf)
 * The ninth DONE rises about 469 ns in, half a cycle after its CODE loads
-tran 20p 471n 0 20p
+tran 20p 471n 0 50p
 
 * CYCLE BUDGET
 * Decision 1 of the first kept conversion (the tenth CLKC rise) resolves low,

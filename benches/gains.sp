@@ -71,9 +71,12 @@ Vgain0 gain0_src 0 PWL(0 {(step0-2*floor(step0/2))*vdd}
 + 486.5n {(step9-2*floor(step9/2))*vdd} 488.5n {(step10-2*floor(step10/2))*vdd})
 
 .control
+* KLU and device bypass with a 50 ps step give dc8 the same codes and figures
+* as the default solver at 20 ps (tt), in 10 CPU minutes instead of 25
+option klu bypass=1
 save v(inp_src) v(inn_src) v(gain1_src) v(gain0_src)
 * The eleventh DONE rises about 569 ns in
-tran 20p 571n 0 20p
+tran 20p 571n 0 50p
 
 * RECORDS
 set wr_singlescale

@@ -21,7 +21,7 @@
 
 * INPUTS
 * The bridge acts at the first time point past mid-supply, so an arrival can
-* land up to one 20 ps step late.
+* land up to one 50 ps step late.
 Ain [clk rst_src outp outn gain1_src gain0_src] [clk_d rst_d outp_d outn_d gain1_d gain0_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay})
 

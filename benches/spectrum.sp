@@ -17,7 +17,10 @@ VINP inp_src 0 SIN({vcm} {amplitude/2} {fin})
 VINN inn_src 0 SIN({vcm} {-amplitude/2} {fin})
 
 .control
+* KLU and device bypass with a 50 ps step give dc8 the same codes and figures
+* as the default solver at 20 ps (tt), in 10 CPU minutes instead of 25
+option klu bypass=1
 save v(inp_src) v(inn_src)
-tran 20p 3270n 0 20p
+tran 20p 3270n 0 50p
 eprint sample done code8 code7 code6 code5 code4 code3 code2 code1 code0 > spectrum_events.txt
 .endc

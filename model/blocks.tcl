@@ -585,13 +585,10 @@ proc blocks::kit_cells {path sources} {
     close $output
 }
 
-proc blocks::wrap {folder name title includes {lines {}}} {
+proc blocks::wrap {folder name title includes} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel $title
-    foreach line $lines {
-        puts $channel $line
-    }
     foreach include $includes {
         puts $channel ".include $include"
     }
@@ -643,13 +640,8 @@ proc block_params {header netlist folder t_logic} {
     set cells [list [file normalize $header] [file normalize $netlist]]
     blocks::wrap $folder block_comp "sar9 block run: comparator offset, noise and decision time" \
         [list {*}$cells $kit [file join $bodies comp.sp]]
-    # One DAC run for each rail, with array B switching and with it held
-    set dac_runs {both 0 1 alone 0 0 both_low 1 1 alone_low 1 0}
-    foreach {name low moves} $dac_runs {
-        blocks::wrap $folder block_dac_$name "sar9 block run: DAC line steps and top capacitance" \
-            [list {*}$cells $analog $kit [file join $bodies dac_steps.sp]] \
-            [list ".param low_reference=$low b_moves=$moves"]
-    }
+    blocks::wrap $folder block_dac_steps "sar9 block run: DAC line steps and top capacitance" \
+        [list {*}$cells $analog $kit [file join $bodies dac_steps.sp]]
     blocks::wrap $folder block_sampler "sar9 block run: sampler held voltage against input and slope" \
         [list {*}$cells $kit [file join $bodies sampler.sp]]
 
@@ -678,24 +670,28 @@ proc block_params {header netlist folder t_logic} {
 
     # DAC
     # At 0 and +3 dB both arrays switch, and at +6 and +9 dB array A alone, on
-    # VREF or VREFL. Array A's steps come from the run with B held and B's
-    # from the difference, so every gain step carries both arrays' mismatch.
+    # VREF or VREFL. Array A's steps come from the conversions with B held and
+    # B's from the difference, so every gain step carries both arrays' mismatch.
     # A decision far from its threshold resolves sooner and leaves its lines
     # longer to settle, so the shares are also taken over a grid of decision
     # times, which the model reads at each decision's own time.
     set window [expr {$blocks::cycle - $t_decide - $t_logic}]
+    set text [blocks::simulate $folder block_dac_steps dac_steps.txt]
+    set figures [blocks::log_figures $text {slot edge first_a first_b pair ac_frequency
+        top_p_real top_p_imag top_n_real top_n_imag}]
+    dict with figures {}
+    set rows [blocks::read_record [file join $folder dac_steps.txt] {time topp topn vref_node} 100]
+    dict set result ct_p_f [blocks::top_capacitance $ac_frequency $top_p_real $top_p_imag]
+    dict set result ct_n_f [blocks::top_capacitance $ac_frequency $top_n_real $top_n_imag]
     set measured [dict create]
-    foreach {name low moves} $dac_runs {
-        set text [blocks::simulate $folder block_dac_$name dac_steps.txt]
-        set figures [blocks::log_figures $text {slot edge first_a first_b ac_frequency
-            top_p_real top_p_imag top_n_real top_n_imag}]
-        dict with figures {}
-        set rows [blocks::read_record [file join $folder dac_steps.txt] {time topp topn vref_node} 100]
-        set schedule [blocks::dac_schedule $slot $edge $first_a $first_b]
+    set offset 0.0
+    foreach {name low moves} {both 0 1 alone 0 0 both_low 1 1 alone_low 1 0} {
+        set schedule [blocks::dac_schedule $slot $edge [expr {$first_a + $offset}] [expr {$first_b + $offset}]]
+        set offset [expr {$offset + $pair}]
         set rail [expr {$low ? $blocks::vrefl : $vref}]
         set scale [expr {$moves ? 1.0 : 0.5}]
         if {[catch {blocks::dac_steps $rows $schedule $window $rail $scale} steps]} {
-            error "$steps, in the DAC run $name"
+            error "$steps, in the conversions with [expr {$moves ? "both arrays" : "array A alone"}] on [expr {$low ? "VREFL" : "VREF"}]"
         }
         set index 0
         foreach decide $blocks::decide_grid {
@@ -708,10 +704,6 @@ proc block_params {header netlist folder t_logic} {
             incr index
         }
         dict set measured $name $steps
-        if {$name eq "both"} {
-            dict set result ct_p_f [blocks::top_capacitance $ac_frequency $top_p_real $top_p_imag]
-            dict set result ct_n_f [blocks::top_capacitance $ac_frequency $top_n_real $top_n_imag]
-        }
     }
 
     set gain_steps [dict create]

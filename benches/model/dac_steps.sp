@@ -14,12 +14,6 @@ Rref vref_src vref 10
 Vvrefl vrefl_src 0 0.636
 Rrefl vrefl_src vrefl 10
 
-* GAIN STEP
-* The run's wrapper sets low_reference (VREFL on the rail) and b_moves (array B
-* switches with array A). Array B's lines follow A's or stay in their sampling
-* state, as the controller drives them.
-Vsell sell 0 {low_reference*vdd}
-
 * INPUTS AT VCM
 Vcm vcm 0 {vcm}
 Rinp vcm vinp 100
@@ -43,11 +37,14 @@ Iacn 0 xana.topn DC 0 AC 0
 * Two conversions, A with decisions 1,0,1,0,1,0,1,0 and B with 0,1,0,1,0,1,0,1. Between them
 * the lines return to their sampling state, so each of the 28 lines moves exactly once.
 * A slot and the gap after SAMPLE's fall are a clock cycle each, so the tops have settled from
-* the switch's release before the first edge.
+* the switch's release before the first edge. The pair of conversions runs four times, once
+* for each rail and for array B switching or held: both arrays on VREF, array A alone on
+* VREF, both on VREFL and array A alone on VREFL.
 .param cycle=4.1667n edge=200p track=12.5n slot={cycle} gap={cycle}
 .param rise_a=1n hold_a={rise_a+track} first_a={hold_a+gap}
 .param back={first_a+8*slot} hold_b={back+track} first_b={hold_b+gap}
-.param tstop={first_b+8*slot+100p}
+.param pair={first_b+8*slot-rise_a}
+.param tstop={first_b+3*pair+8*slot+100p}
 .param da1={first_a} da2={first_a+slot} da3={first_a+2*slot} da4={first_a+3*slot}
 .param da5={first_a+4*slot} da6={first_a+5*slot} da7={first_a+6*slot} da8={first_a+7*slot}
 .param db1={first_b} db2={first_b+slot} db3={first_b+2*slot} db4={first_b+3*slot}
@@ -56,7 +53,17 @@ Iacn 0 xana.topn DC 0 AC 0
 .csparam edge={edge}
 .csparam first_a={first_a}
 .csparam first_b={first_b}
+.csparam pair={pair}
 .csparam tstop={tstop}
+
+* GAIN STEP
+* Array B's lines follow A's in the first and third pair and stay in their sampling state
+* in the others, as the controller drives them, and SELL puts the rail on VREFL from the
+* third pair on. Both change at the start of a pair's first track, with every line low.
+.param change={rise_a+track/2}
+Vmoves moves 0 PWL(0 1 {change+pair} 1 {change+pair+edge} 0 {change+2*pair} 0
++ {change+2*pair+edge} 1 {change+3*pair} 1 {change+3*pair+edge} 0)
+Vsell sell 0 PWL(0 0 {change+2*pair} 0 {change+2*pair+edge} {vdd})
 
 * COMPARATOR CLOCK
 * CLKC stays low, so the comparator stays in reset as at every decision instant.
@@ -65,71 +72,77 @@ xclkcbuf clkc_src 0 0 vdd_bench vdd_bench clkc sky130_fd_sc_hd__clkbuf_4
 
 * SAMPLE
 Vsample sample 0 PWL(0 0 {rise_a} 0 {rise_a+edge} {vdd} {hold_a} {vdd} {hold_a+edge} 0
-+ {back} 0 {back+edge} {vdd} {hold_b} {vdd} {hold_b+edge} 0)
++ {back} 0 {back+edge} {vdd} {hold_b} {vdd} {hold_b+edge} 0
++ {rise_a+pair} 0 {rise_a+pair+edge} {vdd} {hold_a+pair} {vdd} {hold_a+pair+edge} 0
++ {back+pair} 0 {back+pair+edge} {vdd} {hold_b+pair} {vdd} {hold_b+pair+edge} 0
++ {rise_a+2*pair} 0 {rise_a+2*pair+edge} {vdd} {hold_a+2*pair} {vdd} {hold_a+2*pair+edge} 0
++ {back+2*pair} 0 {back+2*pair+edge} {vdd} {hold_b+2*pair} {vdd} {hold_b+2*pair+edge} 0
++ {rise_a+3*pair} 0 {rise_a+3*pair+edge} {vdd} {hold_a+3*pair} {vdd} {hold_a+3*pair+edge} 0
++ {back+3*pair} 0 {back+3*pair+edge} {vdd} {hold_b+3*pair} {vdd} {hold_b+3*pair+edge} 0)
 
 * DRIVER LINES
 * Every line is low in its sampling state, and the b halves' inverting cells keep their plates
-* at ground there.
+* at ground there. Each pattern repeats with the pair of conversions.
 * Pattern A
-Vdp14 dp14 0 PWL(0 0 {da1} 0 {da1+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn13 dn13 0 PWL(0 0 {da1} 0 {da1+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn12 dn12 0 PWL(0 0 {da2} 0 {da2+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp11 dp11 0 PWL(0 0 {da2} 0 {da2+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp10 dp10 0 PWL(0 0 {da3} 0 {da3+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn9 dn9 0 PWL(0 0 {da3} 0 {da3+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn8 dn8 0 PWL(0 0 {da4} 0 {da4+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp7 dp7 0 PWL(0 0 {da4} 0 {da4+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp6 dp6 0 PWL(0 0 {da5} 0 {da5+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn5 dn5 0 PWL(0 0 {da5} 0 {da5+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn4 dn4 0 PWL(0 0 {da6} 0 {da6+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp3 dp3 0 PWL(0 0 {da6} 0 {da6+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdp2 dp2 0 PWL(0 0 {da7} 0 {da7+edge} {vdd} {back} {vdd} {back+edge} 0)
-Vdn1 dn1 0 PWL(0 0 {da8} 0 {da8+edge} {vdd} {back} {vdd} {back+edge} 0)
+Vdp14 dp14 0 PULSE(0 {vdd} {da1} {edge} {edge} {back-da1-edge} {pair})
+Vdn13 dn13 0 PULSE(0 {vdd} {da1} {edge} {edge} {back-da1-edge} {pair})
+Vdn12 dn12 0 PULSE(0 {vdd} {da2} {edge} {edge} {back-da2-edge} {pair})
+Vdp11 dp11 0 PULSE(0 {vdd} {da2} {edge} {edge} {back-da2-edge} {pair})
+Vdp10 dp10 0 PULSE(0 {vdd} {da3} {edge} {edge} {back-da3-edge} {pair})
+Vdn9 dn9 0 PULSE(0 {vdd} {da3} {edge} {edge} {back-da3-edge} {pair})
+Vdn8 dn8 0 PULSE(0 {vdd} {da4} {edge} {edge} {back-da4-edge} {pair})
+Vdp7 dp7 0 PULSE(0 {vdd} {da4} {edge} {edge} {back-da4-edge} {pair})
+Vdp6 dp6 0 PULSE(0 {vdd} {da5} {edge} {edge} {back-da5-edge} {pair})
+Vdn5 dn5 0 PULSE(0 {vdd} {da5} {edge} {edge} {back-da5-edge} {pair})
+Vdn4 dn4 0 PULSE(0 {vdd} {da6} {edge} {edge} {back-da6-edge} {pair})
+Vdp3 dp3 0 PULSE(0 {vdd} {da6} {edge} {edge} {back-da6-edge} {pair})
+Vdp2 dp2 0 PULSE(0 {vdd} {da7} {edge} {edge} {back-da7-edge} {pair})
+Vdn1 dn1 0 PULSE(0 {vdd} {da8} {edge} {edge} {back-da8-edge} {pair})
 * Pattern B
-Vdn14 dn14 0 PWL(0 0 {db1} 0 {db1+edge} {vdd})
-Vdp13 dp13 0 PWL(0 0 {db1} 0 {db1+edge} {vdd})
-Vdp12 dp12 0 PWL(0 0 {db2} 0 {db2+edge} {vdd})
-Vdn11 dn11 0 PWL(0 0 {db2} 0 {db2+edge} {vdd})
-Vdn10 dn10 0 PWL(0 0 {db3} 0 {db3+edge} {vdd})
-Vdp9 dp9 0 PWL(0 0 {db3} 0 {db3+edge} {vdd})
-Vdp8 dp8 0 PWL(0 0 {db4} 0 {db4+edge} {vdd})
-Vdn7 dn7 0 PWL(0 0 {db4} 0 {db4+edge} {vdd})
-Vdn6 dn6 0 PWL(0 0 {db5} 0 {db5+edge} {vdd})
-Vdp5 dp5 0 PWL(0 0 {db5} 0 {db5+edge} {vdd})
-Vdp4 dp4 0 PWL(0 0 {db6} 0 {db6+edge} {vdd})
-Vdn3 dn3 0 PWL(0 0 {db6} 0 {db6+edge} {vdd})
-Vdn2 dn2 0 PWL(0 0 {db7} 0 {db7+edge} {vdd})
-Vdp1 dp1 0 PWL(0 0 {db8} 0 {db8+edge} {vdd})
+Vdn14 dn14 0 PULSE(0 {vdd} {db1} {edge} {edge} {pair+rise_a-db1-edge} {pair})
+Vdp13 dp13 0 PULSE(0 {vdd} {db1} {edge} {edge} {pair+rise_a-db1-edge} {pair})
+Vdp12 dp12 0 PULSE(0 {vdd} {db2} {edge} {edge} {pair+rise_a-db2-edge} {pair})
+Vdn11 dn11 0 PULSE(0 {vdd} {db2} {edge} {edge} {pair+rise_a-db2-edge} {pair})
+Vdn10 dn10 0 PULSE(0 {vdd} {db3} {edge} {edge} {pair+rise_a-db3-edge} {pair})
+Vdp9 dp9 0 PULSE(0 {vdd} {db3} {edge} {edge} {pair+rise_a-db3-edge} {pair})
+Vdp8 dp8 0 PULSE(0 {vdd} {db4} {edge} {edge} {pair+rise_a-db4-edge} {pair})
+Vdn7 dn7 0 PULSE(0 {vdd} {db4} {edge} {edge} {pair+rise_a-db4-edge} {pair})
+Vdn6 dn6 0 PULSE(0 {vdd} {db5} {edge} {edge} {pair+rise_a-db5-edge} {pair})
+Vdp5 dp5 0 PULSE(0 {vdd} {db5} {edge} {edge} {pair+rise_a-db5-edge} {pair})
+Vdp4 dp4 0 PULSE(0 {vdd} {db6} {edge} {edge} {pair+rise_a-db6-edge} {pair})
+Vdn3 dn3 0 PULSE(0 {vdd} {db6} {edge} {edge} {pair+rise_a-db6-edge} {pair})
+Vdn2 dn2 0 PULSE(0 {vdd} {db7} {edge} {edge} {pair+rise_a-db7-edge} {pair})
+Vdp1 dp1 0 PULSE(0 {vdd} {db8} {edge} {edge} {pair+rise_a-db8-edge} {pair})
 
 * ARRAY B LINES
-Bdpb14 dpb14 0 V={b_moves}*v(dp14)
-Bdpb13 dpb13 0 V={b_moves}*v(dp13)
-Bdpb12 dpb12 0 V={b_moves}*v(dp12)
-Bdpb11 dpb11 0 V={b_moves}*v(dp11)
-Bdpb10 dpb10 0 V={b_moves}*v(dp10)
-Bdpb9 dpb9 0 V={b_moves}*v(dp9)
-Bdpb8 dpb8 0 V={b_moves}*v(dp8)
-Bdpb7 dpb7 0 V={b_moves}*v(dp7)
-Bdpb6 dpb6 0 V={b_moves}*v(dp6)
-Bdpb5 dpb5 0 V={b_moves}*v(dp5)
-Bdpb4 dpb4 0 V={b_moves}*v(dp4)
-Bdpb3 dpb3 0 V={b_moves}*v(dp3)
-Bdpb2 dpb2 0 V={b_moves}*v(dp2)
-Bdpb1 dpb1 0 V={b_moves}*v(dp1)
-Bdnb14 dnb14 0 V={b_moves}*v(dn14)
-Bdnb13 dnb13 0 V={b_moves}*v(dn13)
-Bdnb12 dnb12 0 V={b_moves}*v(dn12)
-Bdnb11 dnb11 0 V={b_moves}*v(dn11)
-Bdnb10 dnb10 0 V={b_moves}*v(dn10)
-Bdnb9 dnb9 0 V={b_moves}*v(dn9)
-Bdnb8 dnb8 0 V={b_moves}*v(dn8)
-Bdnb7 dnb7 0 V={b_moves}*v(dn7)
-Bdnb6 dnb6 0 V={b_moves}*v(dn6)
-Bdnb5 dnb5 0 V={b_moves}*v(dn5)
-Bdnb4 dnb4 0 V={b_moves}*v(dn4)
-Bdnb3 dnb3 0 V={b_moves}*v(dn3)
-Bdnb2 dnb2 0 V={b_moves}*v(dn2)
-Bdnb1 dnb1 0 V={b_moves}*v(dn1)
+Bdpb14 dpb14 0 V=v(moves)*v(dp14)
+Bdpb13 dpb13 0 V=v(moves)*v(dp13)
+Bdpb12 dpb12 0 V=v(moves)*v(dp12)
+Bdpb11 dpb11 0 V=v(moves)*v(dp11)
+Bdpb10 dpb10 0 V=v(moves)*v(dp10)
+Bdpb9 dpb9 0 V=v(moves)*v(dp9)
+Bdpb8 dpb8 0 V=v(moves)*v(dp8)
+Bdpb7 dpb7 0 V=v(moves)*v(dp7)
+Bdpb6 dpb6 0 V=v(moves)*v(dp6)
+Bdpb5 dpb5 0 V=v(moves)*v(dp5)
+Bdpb4 dpb4 0 V=v(moves)*v(dp4)
+Bdpb3 dpb3 0 V=v(moves)*v(dp3)
+Bdpb2 dpb2 0 V=v(moves)*v(dp2)
+Bdpb1 dpb1 0 V=v(moves)*v(dp1)
+Bdnb14 dnb14 0 V=v(moves)*v(dn14)
+Bdnb13 dnb13 0 V=v(moves)*v(dn13)
+Bdnb12 dnb12 0 V=v(moves)*v(dn12)
+Bdnb11 dnb11 0 V=v(moves)*v(dn11)
+Bdnb10 dnb10 0 V=v(moves)*v(dn10)
+Bdnb9 dnb9 0 V=v(moves)*v(dn9)
+Bdnb8 dnb8 0 V=v(moves)*v(dn8)
+Bdnb7 dnb7 0 V=v(moves)*v(dn7)
+Bdnb6 dnb6 0 V=v(moves)*v(dn6)
+Bdnb5 dnb5 0 V=v(moves)*v(dn5)
+Bdnb4 dnb4 0 V=v(moves)*v(dn4)
+Bdnb3 dnb3 0 V=v(moves)*v(dn3)
+Bdnb2 dnb2 0 V=v(moves)*v(dn2)
+Bdnb1 dnb1 0 V=v(moves)*v(dn1)
 
 .control
 set num_threads=1
@@ -168,6 +181,7 @@ print slot
 print edge
 print first_a
 print first_b
+print pair
 save v(xana.topp) v(xana.topn) v(xana.vrefd)
 tran 50p $&tstop 0 250p
 set wr_singlescale
