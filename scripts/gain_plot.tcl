@@ -65,7 +65,7 @@ set grid
 set key top left
 set xrange \[-62:2\]
 set yrange \[-5:60\]
-set label 1 sprintf('dynamic range %.1f dB', $range) at -58,52
+set label 1 sprintf('dynamic range %.1f dB', $range) at graph 0.62, graph 0.1
 plot '[file join $work step0.dat]' using 1:2 with linespoints title '0 dB', \\
      '[file join $work step1.dat]' using 1:2 with linespoints title '+3 dB', \\
      '[file join $work step2.dat]' using 1:2 with linespoints title '+6 dB', \\
