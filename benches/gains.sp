@@ -74,9 +74,27 @@ Vgain0 gain0_src 0 PWL(0 {(step0-2*floor(step0/2))*vdd}
 * KLU and device bypass with a 50 ps step give dc8 the same codes and figures
 * as the default solver at 20 ps (tt), in 10 CPU minutes instead of 25
 option klu bypass=1
-save v(inp_src) v(inn_src) v(gain1_src) v(gain0_src)
+save v(inp_src) v(inn_src) v(gain1_src) v(gain0_src) v(vdd) v(vref_src) v(vrefl_src)
++ i(Vvdd) i(Vvref) i(Vvrefl)
 * The eleventh DONE rises about 569 ns in
 tran 20p 571n 0 50p
+
+* POWER OF EACH STEP
+* VDD and both references over the conversions of each step: 2 to 4 at +9 dB,
+* 5 and 6 at 0 dB, 7 and 8 at +3 dB and 9 and 10 at +6 dB, each from its track
+let supplied = -(v(vdd) * i(Vvdd) + v(vref_src) * i(Vvref) + v(vrefl_src) * i(Vvrefl))
+meas tran power_w_g3 avg supplied from=111.5n to=261.5n
+meas tran power_w_g0 avg supplied from=261.5n to=361.5n
+meas tran power_w_g1 avg supplied from=361.5n to=461.5n
+meas tran power_w_g2 avg supplied from=461.5n to=561.5n
+let power_mw_g0 = power_w_g0 * 1e3
+let power_mw_g1 = power_w_g1 * 1e3
+let power_mw_g2 = power_w_g2 * 1e3
+let power_mw_g3 = power_w_g3 * 1e3
+print power_mw_g0
+print power_mw_g1
+print power_mw_g2
+print power_mw_g3
 
 * RECORDS
 set wr_singlescale

@@ -3,9 +3,10 @@ Block figures
 
 These are the figures of each analog block from its own bench in
 ``signoff/sar9.toml``, run once at each corner with no mismatch by ``make -j8
-blocks`` on 2026-12-20. The switch's figures are from ``signoff sim`` of
-bootsw_dc and bootsw at each corner after its last change (the cascode of the
-crossings section), on the same day. sar9_bootsw, sar9_drv, sar9_comp and sar9_decap are
+blocks`` on 2026-12-20. The switch, the drivers, the reference mux and both
+arrays were run again for the gain steps on 2026-12-21 (``signoff sim`` of
+each bench at each corner, and ``signoff run`` of ``signoff/sar9_cdac.toml``).
+sar9_bootsw, sar9_drv, sar9_comp, sar9_decap and sar9_refmux are
 schematics with junction areas and estimated wire loads. sar9_cdac is the
 drawn array, extracted (capacitance only). Budgets are the plan's, and a
 figure that misses one is on the pending list.
@@ -13,16 +14,18 @@ figure that misses one is on the pending list.
 Sampling switch (sar9_bootsw)
 -----------------------------
 
-The switch is an 18 um nfet_01v8_lvt whose gate is lifted by a 22 x 22 um
-cap_mim_m3_1 (about 1 pF). The devices whose gate or drain rides on the
-boosted gate sit in an isolated p-well at CBOT over a deep n-well at VDD, so
-gate and body ride together on the bootstrap capacitor and the main switch
-has no body effect. bootsw_dc measures Ron at seven input levels, a
-full-scale step, charge injection, the off capacitance and the largest
-voltage between any two terminals of any device over track and hold with the
-input at both ends of the range. bootsw drives a pair of switches with a
-full-scale differential sine at 9.6875 MHz (31/64 of 20 MS/s) through
-100 ohm into CT and takes THD from 64 held samples.
+The switch is a 38 um nfet_01v8_lvt whose gate is lifted by a 32 x 32 um
+cap_mim_m3_1 (about 2 pF). It was 18 um with a 22 um capacitor until array B
+doubled the load, and every gate-drive device doubled with it. The devices
+whose gate or drain rides on the boosted gate sit in an isolated p-well at
+CBOT over a deep n-well at VDD, so gate and body ride together on the
+bootstrap capacitor and the main switch has no body effect. bootsw_dc
+measures Ron at seven input levels, a full-scale step, charge injection, the
+off capacitance and the largest voltage between any two terminals of any
+device over track and hold with the input at both ends of the range. bootsw
+drives a pair of switches with a full-scale differential sine at 9.6875 MHz
+(31/64 of 20 MS/s) through 100 ohm into both arrays' CT (one 72.5 um plate,
+about 10.6 pF at tt) and takes THD from 64 held samples.
 
 .. list-table::
    :header-rows: 1
@@ -34,65 +37,61 @@ full-scale differential sine at 9.6875 MHz (31/64 of 20 MS/s) through
      - ss_cold
      - ff_cold
    * - Ron, largest (ohm)
-     - 60
-     - 49.3
-     - 64.7
-     - 50.0
-     - 40.6
+     - 32
+     - 23.3
+     - 30.5
+     - 23.6
+     - 19.2
    * - Ron spread (+/- %)
      - 10
+     - 0.32
+     - 0.41
      - 0.36
-     - 0.46
-     - 0.40
-     - 0.27
+     - 0.24
    * - Tracking error after 12.5 ns (LSB)
      - 0.1
-     - 0.0003
-     - 0.0055
-     - 0.0018
-     - 0.00002
+     - 0.083
+     - 0.355
+     - 0.240
+     - 0.018
    * - Sampler THD near Nyquist (dBc)
      - -62
-     - -87.9
-     - -86.1
-     - -89.6
-     - -88.3
+     - -86.9
+     - -85.6
+     - -89.3
+     - -87.4
    * - Drain capacitance at VOUT (fF)
-     - 12
-     - 10.3
-     - 11.2
-     - 11.0
-     - 9.6
+     - 24 (12 for each array)
+     - 21.7
+     - 23.5
+     - 23.1
+     - 20.1
    * - Largest terminal voltage (V)
      - 1.95 (row bootsw_stress)
-     - 1.923
-     - 1.870
-     - 1.915
-     - 1.944
+     - 1.904
+     - 1.865
+     - 1.901
+     - 1.932
    * - Charge injection on CT (mV, common mode)
      -
-     - -8.3
-     - -6.6
-     - -6.7
-     - -10.3
-   * - Injection spread over the input range (mV)
-     -
-     - 1.47
-     - 1.41
-     - 1.37
-     - 1.48
+     - -10.1
+     - -8.1
+     - -8.2
+     - -12.6
    * - Power per switch (uW)
      - 50
-     - 11.9
-     - 11.6
-     - 10.6
-     - 12.7
+     - 12.0
+     - 11.5
+     - 10.5
+     - 12.8
 
-The largest terminal voltage is set by the kit buffer's overshoot on SAMPLE
-and SAMPLEB, which the bench drives as the converter does, so the margin to
-1.95 V is only 6 mV at ff_cold. The injection spread is mostly linear in the
-input, from the well falling from VIN to VSS after the sample through the
-switch's drain junction, so it shows as a gain error.
+The tracking error misses its budget at the slow corners. The time constant
+of 100 ohm of source and the switch into 12.4 pF is 1.6 ns at ss_hot, and
+even an ideal switch would leave 0.04 LSB, so the budget is on the pending
+list. The residue is linear in the step, a memory of one sample rather than
+distortion, and the gains bench measures it on the worst change of step. The
+largest terminal voltage is set by the kit buffer's overshoot on SAMPLE and
+SAMPLEB, which the bench drives as the converter does.
 
 DAC, drivers and reference decoupling (sar9_cdac, sar9_drv, sar9_decap)
 -----------------------------------------------------------------------
@@ -115,7 +114,8 @@ which brings the DAC and driver power under its 200 uW share. The kit cells
 ahead of them are buf_12 on line 14 and bufinv_16 on line 13, with inverting
 cells on every *b* half. sar9_decap is 23 plates of 22.24 x 22.24 um again.
 The driver figures below are from ``signoff sim`` of drv_step and cdac_power
-at each corner on 2026-12-21, after that change. drv_step switches the
+at each corner on 2026-12-21, after that change and before array B was added.
+The next section has the figures with both arrays on the rail. drv_step switches the
 largest pair as after the first decision, with VREF through 10 ohm, and
 settle time runs from the input edge's 50 % point to the last time the
 differential top is outside 1/4 LSB. Its tops carry the plan's budget loads
@@ -188,6 +188,144 @@ droop into the next decision, and it was cut to 10 plates then. With the
 one-latch loop the rail recovers before each decision: about 0.3 ns of the
 1.28 ns settle time at ss_cold is the rail, and with an ideal rail the same
 step settles in 1.00 ns.
+
+Gain steps: array B, the drivers from either reference and the mux (sar9_cdacb, sar9_refmux)
+-----------------------------------------------------------------------------------------------
+
+Array B is array A drawn by the same script with a 2.95 um unit, with the same
+pitch, placement and wiring. It is a second cell of ``signoff/sar9_cdac.toml``,
+so one run checks both arrays' DRC, LVS and extraction and the coverage bench
+loads the tops with both. Its unit is 0.9696 of array A's at tt (20.23 fF
+against 20.86 fF extracted), so the +6 and +9 dB steps sit about 0.1 dB under
+their nominal gains and keep room for the comparator's offset. The project's
+unit_b row holds that ratio between 0.96 and 0.98. cdac_ratio now drives the
+tops in antiphase with both arrays, one switch on each top and the comparator
+in reset, and cu_ratio is the switched capacitance of both arrays over CT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Coverage, both arrays (row at least 0.988)
+     - 0.99230
+     - 0.99390
+     - 0.99392
+     - 0.99032
+   * - Unit B over unit A
+     - 0.96956
+     - 0.97028
+     - 0.97028
+     - 0.96884
+   * - Unit A, extracted (fF)
+     - 20.86
+     - 24.50
+     - 24.50
+     - 17.63
+   * - Unit B, extracted (fF)
+     - 20.23
+     - 23.77
+     - 23.77
+     - 17.08
+   * - Parasitic on each top (fF)
+     - 122.8
+     - 124.1
+     - 123.9
+     - 121.6
+
+sar9_refmux puts the drivers' rail VREFD on VREF or VREFL. Both switches are
+nfet_01v8_lvt at L = 0.15 um gated from VDD, 3200 um on the VREF side and
+500 um on the VREFL side, because a pfet from VREF has about 0.2 V of
+overdrive when slow and cold. An inverter on SELL and two cross-coupled NOR
+gates, each followed by two inverters, make the change break-before-make.
+The refmux bench loads the rail with all four drivers and both arrays
+tracking through a stand-in switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Switch on VREF (ohm)
+     - 5
+     - 1.00
+     - 3.20
+     - 4.42
+     - 0.50
+   * - Switch on VREFL (ohm)
+     - 5
+     - 2.94
+     - 4.82
+     - 3.68
+     - 2.04
+   * - SELL to 1/4 LSB of VREFL (ns)
+     - 4
+     - 6.10
+     - 7.82
+     - 7.58
+     - 4.96
+   * - SELL to 1/4 LSB of VREF (ns)
+     - 4
+     - 5.27
+     - 6.94
+     - 7.39
+     - 4.32
+   * - Gap with both switches off, to VREFL (ns)
+     -
+     - 0.217
+     - 0.276
+     - 0.286
+     - 0.162
+   * - Rail 12.5 ns after SELL, worst (LSB, row 0.25)
+     -
+     - 0.0024
+     - 0.0170
+     - 0.0145
+     - 0.0003
+
+Every driver line carries an nfet_01v8_lvt pull-up beside its LVT pfet,
+gated from a small inverter on VDD (24 um on lines 14 and 13), because the
+pfet has about 80 mV of overdrive from VREFL at ss_cold. drv_step now runs
+both arrays from the mux, once at VREF and once at VREFL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - ss_hot
+     - ss_cold
+   * - Settle time of the largest step from VREF (ns)
+     - 1.3
+     - 2.06
+     - 2.13
+   * - Settle time of the largest step from VREFL (ns)
+     - 1.3
+     - 2.17
+     - 1.92
+   * - Rail 1.5 ns after the edge, VREF and VREFL (LSB of the step)
+     - 0.25
+     - 1.22 and 1.39
+     - 1.29 and 1.02
+   * - Rail dip, VREF and VREFL (mV)
+     -
+     - 29.2 and 24.7
+     - 30.2 and 25.5
+
+The settle times and the rail miss their budgets. The rail recovers through
+the 10 ohm feed with about 0.5 ns, and a short in place of the mux still
+leaves 0.525 LSB, so both are on the pending list. In the converter the
+decision comes about 2.3 ns after a line's edge at ss_cold, later than
+drv_step's 1.5 ns, and dc8's settled row holds at 0.228 LSB there. The DAC
+and its drivers draw 418 uW at tt at 0 dB with both arrays (cdac_power),
+222 uW of it from VREF.
 
 Comparator (sar9_comp)
 ----------------------

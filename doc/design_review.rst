@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, and a second review of
 the plan added three cases later (R2). Reviews of the design as it was built
 added nine more (RV), and the review of the restructured decision loop and the
-gain steps added R3. Each finding below gives the failing case, its severity,
+gain steps added R3, closed with the gain steps built. Each finding below gives the failing case, its severity,
 the fix and the test or run that covers it. Figures name the run that made
 them.
 
@@ -335,9 +335,19 @@ them.
      - The line latches clear at SAMPLE's rise, through their own reset,
        after decisions 1 to 8 are copied for the code. Only decision 9's
        pair, which drives no line, holds until CODE loads a cycle later.
+       The switch was widened from 18 to 38 um for both arrays (Ron 30.5
+       ohm at ss_hot). The plan's 0.04 LSB for a full-scale step was an
+       arithmetic slip: with 100 ohm of source, the switch and 12.4 pF of CT
+       the time constant is 1.6 ns, and the 38 um switch leaves 0.355 LSB
+       at ss_hot and 0.240 LSB at ss_cold after 12.5 ns (bootsw_dc). Even
+       a switch of 0 ohm leaves 0.04 LSB, and the 11 ohm that 0.1 LSB needs
+       costs more drain capacitance than coverage allows, so that budget is
+       on the pending list.
      - dc8 at every corner. The logic bench fails a conversion with any
-       line set from SAMPLE's rise on. The gains bench comes with the gain
-       steps.
+       line set from SAMPLE's rise on. The gains bench's first conversion
+       after +0.97 FS at 0 dB, at -0.97 FS of the +9 dB step, equals the
+       settled one at every corner (first_after_change_lsb, clean-clone
+       run of commit c67d74c).
    * - R3-2
      - With CLKC leaving through the tree, a Verilated latch clocked by the
        bench's own CLK closes before the decision arrives, which silicon
@@ -351,6 +361,23 @@ them.
        much before the routed ones, which can only add undecided decisions.
      - dc8's undecided count, zero at every corner (``signoff sim`` on
        2026-12-21).
+   * - R3-3
+     - Both arrays draw about 58 Cu V from the drivers' rail at the first
+       decision, and a mux switch in the rail adds to the feed's 10 ohm.
+     - The dnl row at the slow corners in every gain step.
+     - sar9_refmux puts VREFD on VREF or VREFL through nfet_01v8_lvt
+       switches gated from VDD (3200 um and 500 um, 3.7 to 4.8 ohm at the
+       slow corners), break-before-make. The drivers carry an nfet
+       pull-up gated from VDD beside each LVT pfet, because the pfet has
+       about 80 mV of overdrive from VREFL at ss_cold. The rail is still
+       1.0 to 1.4 LSB away 1.5 ns after the largest step at the slow
+       corners (drv_step), against 1/4 LSB, and a short in place of the mux
+       gives 0.525 LSB, so the 10 ohm feed and the decap set most of it.
+       The budget is on the pending list.
+     - The model's DAC block run carries the rail of each step, and the
+       dnl rows of every step hold at every corner over 20 seeds. dc8's
+       settled row holds at 0.19 LSB at ss_hot and 0.228 LSB at ss_cold
+       (``signoff sim`` on 2026-12-21).
    * - R3-4
      - The run-time table carried dc8 at 6 and cm at 2.5 CPU minutes where
        the last clean-clone run took 8.3 and 4.1.
@@ -361,3 +388,25 @@ them.
        clone of commit b1757cf took 16.0 minutes on 8 cores and 76 CPU
        minutes, with dc8 at about 4.4 and cm 2.2 minutes of wall time a run
        while the runs shared the cores.
+   * - R3-5
+     - A 3-sigma offset of 8.4 mV is 6.7 LSB at +9 dB, and with two equal
+       arrays the span reaches only about 5 LSB past +/-0.97 FS.
+     - The +9 dB step's range for about one part in 25.
+     - Array B is drawn with a 2.95 um unit, 0.9696 of array A's at tt
+       (cdac_ratio), so the +6 and +9 dB steps sit 0.1 dB under their
+       nominal gains (5.92 and 8.93 dB at tt, gains bench).
+     - The model's end codes at +/-0.97 of each step's full scale with the
+       sample's offset, rows ends_g0 to ends_g3 over 20 seeds at every
+       corner (clean-clone run of commit c67d74c).
+   * - R3-6
+     - A GAINQ loaded from the register that already serves the next
+       conversion labels the first code after every change with the new
+       step.
+     - Wrong gain on one code at every change.
+     - The step is copied with decisions 1 to 8 at SAMPLE's rise, and GAINQ
+       loads from the copy with CODE.
+     - The logic bench checks GAINQ against each conversion's step over
+       random steps and changes. A copy that loaded GAINQ from the next
+       step failed 564 conversions. The gains bench's post also fails when
+       GAINQ differs from the step read at the sampling instant.
+

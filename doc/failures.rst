@@ -458,3 +458,125 @@ Comparator offset search lost its flip at ff_cold
 - Fix: the fine search brackets a whole staircase step either side of the
   coarse flip and takes seven halvings instead of six, which still leaves
   the flip within 0.09 mV.
+
+Array B's first row of top plates floating
+------------------------------------------
+
+- Seen: the first coverage run on array B reported singular-matrix warnings
+  on plates of the first core row and a weight ratio of 0.906 against array
+  A.
+- Cause: the met4 top-plate link of each column started at the 3 um unit's
+  contact edge. Array B's 2.95 um unit ends its contact 0.05 um lower, so
+  the 17 units of that row on each side never touched the link.
+- Fix: the link starts at the first row's contact edge, taken from the unit
+  size. Array A's GDS is unchanged (KLayout XOR against the previous one).
+
+Tracking budget for both arrays out of reach
+--------------------------------------------
+
+- Seen: the 38 um switch (30.5 ohm at ss_hot) leaves 0.355 LSB of a
+  full-scale step after 12.5 ns at ss_hot and 0.240 LSB at ss_cold
+  (bootsw_dc), against the plan's 0.1 LSB.
+- Cause: the plan took (100 + 32) ohm x 12 pF as 1.35 ns. It is 1.6 ns,
+  and with 12.4 pF of CT at ss_hot about 11 ohm would be needed, a switch
+  whose drain capacitance takes coverage under 0.988.
+- Fix: none within the coverage budget. The budget is on the pending list,
+  and the gains bench measures the effect on the first conversion after a
+  change of step.
+
+Driver pull-ups without overdrive from VREFL
+--------------------------------------------
+
+- Seen: with the reference at 0.636 V, drv_step at ss_cold settled line 14
+  in 5.0 ns against 1.3 ns.
+- Cause: an LVT pfet whose source sits at 0.636 V has about 80 mV of
+  overdrive at ss_cold (643 ohm per 100 um).
+- Fix: every line gets an nfet_01v8_lvt pull-up beside its pfet, gated from
+  a small inverter on VDD inside sar9_drv (17 ohm per 100 um at 0.636 V),
+  which gives the cell a VDD port. Line 14 settles in 1.92 ns from VREFL
+  and 2.13 ns from VREF at ss_cold with both arrays on the rail.
+
+A pfet as the mux's 0.9 V switch
+--------------------------------
+
+- Seen: a pfet_01v8_lvt at L = 0.35 um gave 147 ohm per 100 um at ss_cold,
+  so the 5 ohm budget needed millimetres of gate.
+- Cause: its gate drive from VREF to ground is 0.9 V on a threshold near
+  0.7 V when slow and cold.
+- Fix: both mux switches are nfet_01v8_lvt at L = 0.15 um gated from VDD
+  (141 ohm per 100 um for about 40 % of the gate area), with one gate
+  polarity and a symmetric pair of NOR gates for break-before-make.
+
+Rail error with both arrays switching
+-------------------------------------
+
+- Seen: drv_step with both arrays on the mux left the rail 1.0 to 1.4 LSB
+  from its level 1.5 ns after the largest step at the slow corners.
+- Cause: the first decision draws about 1.2 pC through the 10 ohm feed and
+  the switch, and the rail recovers with about 0.5 ns.
+- Fix: open. A larger decap lowers the dip but slows the recovery, and a
+  short in place of the mux still leaves 0.525 LSB. The converter's settled
+  row holds (0.228 LSB at ss_cold) and the budget is on the pending list.
+
+Mode change slower than 4 ns
+----------------------------
+
+- Seen: VREFD took 4.3 to 7.8 ns to come within 1/4 LSB of the new
+  reference (refmux).
+- Cause: the tops track through the switches while the rail moves, and
+  their current returns through the 10 ohm feed with a tail of about 1.5 ns
+  that no switch size removes.
+- Fix: open against the 4 ns budget. The rail is judged at the end of
+  sampling instead (rail_after_gain_change, 0.017 LSB at worst).
+
+Flow bench stopped on the new SELL group
+----------------------------------------
+
+- Seen: ``make flow`` failed once the flow printed SELL's delays.
+- Cause: the committed bench delays had no ``ctrl_slow_sell_rise``, and the
+  flow bench compares every group with them.
+- Fix: ``make ctrl-delays`` wrote the include again from the flow's run.
+
+Hold violations in OpenROAD's own finish report
+-----------------------------------------------
+
+- Seen: the flow's ``6_finish.rpt`` listed hold violations of -0.54 ns
+  (OUTP to a B latch) and -0.72 ns (``dpb[1]`` against CLKC).
+- Cause: with both Liberty corners loaded, the generated clock's latency
+  mixes slow and fast figures.
+- Fix: none in the design. The flow bench times each corner alone, where
+  hold slack is at least 0.123 ns.
+
+DAC block run read the rail's recovery as no settling
+-----------------------------------------------------
+
+- Seen: the model's block run stopped at the first decision of pattern A
+  ("the top moves by -0.007 mV and then -0.114 mV over the last 1 ns of its
+  slot").
+- Cause: with both arrays the rail recovers over about 2 ns. At the deck's
+  1 ns largest step the last points of a slot were 0.3 ns apart, so the
+  linear reading of the top's tail grew towards the slot's end.
+- Fix: the step is held to 250 ps, which resolves the tail (0.013 mV over
+  the last 0.4 ns) and runs no slower.
+
+Converter benches two and a half times slower with array B
+----------------------------------------------------------
+
+- Seen: dc8 at tt took 25 CPU minutes and the gains bench 31.
+- Cause: array B, its two drivers and its 28 kit buffers about double the
+  devices, and the default solver at a 20 ps step reloads all of them about
+  three times a step.
+- Fix: KLU and device bypass at a 50 ps step, which gave the same codes,
+  settled, sample_lead and undecided figures at tt and power within 0.05 %,
+  in 10.3 CPU minutes.
+
+Narrow pull-up fault no longer caught
+-------------------------------------
+
+- Seen: with line 11's two pull-ups a quarter as wide, the model gave a
+  dnl_max_lsb of 0.069 LSB at tt against 0.053 without the fault.
+- Cause: the nfet pull-up added for VREFL is strong enough that a quarter of
+  it still settles the line before the next decision.
+- Fix: the fault draws both pull-ups a tenth as wide, a slipped decimal
+  point, which gives 0.98 LSB at tt (``signoff sim`` of model on the
+  patched copy).

@@ -475,7 +475,7 @@ proc blocks::staircase {rows supply} {
 proc blocks::search {runs supply coarse_flip coarse_step} {
     set entries [lmap rows $runs {lrange [lindex [decisions $rows $supply 1] end] 0 1}]
     lassign [flip $entries] offset gap
-    if {abs($offset - $coarse_flip) > $coarse_step} {
+    if {abs($offset - $coarse_flip) > 2.5 * $coarse_step} {
         error [format "the flip at %.3f mV lies outside the coarse bracket at %.3f mV" \
             [expr {$offset * 1e3}] [expr {$coarse_flip * 1e3}]]
     }
@@ -647,7 +647,7 @@ proc block_params {header netlist folder t_logic} {
 
     # COMPARATOR
     set runs {above_large below_large above_small below_small}
-    set searches {1 2 3 4 5 6 7}
+    set searches {1 2 3 4 5 6 7 8}
     set text [blocks::simulate $folder block_comp [list comp_coarse.txt \
         {*}[lmap run $searches {string cat comp_search_$run.txt}] {*}[lmap run $runs {string cat comp_$run.txt}]]]
     set density [dict get [blocks::log_figures $text noise_density] noise_density]

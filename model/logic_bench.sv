@@ -45,11 +45,16 @@ module logic_bench;
     .gainq  (gainq)
   );
 
-  sar9_front u_front (
+  // The ideal front is one array on one reference. The bench checks array B's
+  // lines against A's and SELL against the step itself.
+  sar9_front #(.IDEAL_B_SHARE(0.0)) u_front (
     .clkc      (clkc),
     .sample    (sample),
     .dp        (dp),
     .dn        (dn),
+    .dpb       (dpb),
+    .dnb       (dnb),
+    .sell      (1'b0),
     .level     (level),
     .amplitude (0.0),
     .frequency (0.0),

@@ -1,6 +1,10 @@
 // Real-number model of sar9's sampler, split DAC and comparator, with parameters from block runs.
 
-module sar9_front (
+// IDEAL_B_SHARE is array B's share of each line pair in the ideal steps, before
+// load() reads a block run. The controller's testbench sets it to zero.
+module sar9_front #(
+  parameter real IDEAL_B_SHARE = 0.97 / 1.97
+) (
   input  logic        clkc,        // comparator clock, from the controller
   input  logic        sample,
   input  logic [14:1] dp,          // low in the sampling state, b halves inverted ahead of the drivers
@@ -21,7 +25,6 @@ module sar9_front (
   localparam real HALF_LSB  = 0.9 / 512.0;     // V, the input of the block run's decision time
   localparam real HIGH_TIME = 2.083333;        // ns of CLK high, while the bit latch is open
   localparam int  GRID      = 7;
-  localparam real B_SHARE   = 0.97 / 1.97;     // array B's share of a line pair, for the ideal steps
 
   // PARAMETERS
   // Ideal values until load() reads a block-run file: binary steps, settled
@@ -58,9 +61,9 @@ module sar9_front (
 
   task automatic set_ideal(input real vref);
     for (int line = 1; line <= 14; line++) begin
-      step_p[line]    = (starts_high(line) ? -1.0 : 1.0) * vref * units(line) / 256.0 * (1.0 - B_SHARE);
+      step_p[line]    = (starts_high(line) ? -1.0 : 1.0) * vref * units(line) / 256.0 * (1.0 - IDEAL_B_SHARE);
       step_n[line]    = step_p[line];
-      stepb_p[line]   = step_p[line] * B_SHARE / (1.0 - B_SHARE);
+      stepb_p[line]   = (starts_high(line) ? -1.0 : 1.0) * vref * units(line) / 256.0 * IDEAL_B_SHARE;
       stepb_n[line]   = stepb_p[line];
       for (int index = 0; index < GRID; index++) begin
         settled_p[line][index] = 1.0;

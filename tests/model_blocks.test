@@ -403,8 +403,8 @@ test blocks-search-3 {a search that leaves more than 0.1 mV is refused} -body {
 } -returnCodes error -result {the search leaves the flip within 0.150 mV, not 0.1 mV}
 
 test blocks-search-4 {a flip outside the coarse bracket is refused} -body {
-    blocks::search [list [run_rows 0.05e-3 1] [run_rows -0.04e-3 -1]] 1.8 -5e-3 4e-3
-} -returnCodes error -result {the flip at 0.005 mV lies outside the coarse bracket at -5.000 mV}
+    blocks::search [list [run_rows 0.05e-3 1] [run_rows -0.04e-3 -1]] 1.8 -11e-3 4e-3
+} -returnCodes error -result {the flip at 0.005 mV lies outside the coarse bracket at -11.000 mV}
 
 test blocks-search-5 {runs that all decide one way are refused} -body {
     blocks::search [list [run_rows 0.05e-3 1] [run_rows 0.1e-3 1]] 1.8 0.0 4e-3

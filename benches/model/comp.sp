@@ -103,15 +103,16 @@ while k <= coarse_cycles
   end
   let k = k + 1
 end
-let lower = coarse_low + coarse_step*(first - 2)
-let upper = coarse_low + coarse_step*(first + 1)
+let lower = coarse_low + coarse_step*(first - 3)
+let upper = coarse_low + coarse_step*(first + 2)
 set lower = "$&lower"
 set upper = "$&upper"
 
 * FINE SEARCH
-* Seven constant inputs, each halving the coarse bracket and a whole step either side,
-* leave the flip within 0.09 mV. The staircase carries each decision into the next, which
-* at ff_cold with mismatch moved its flip more than 0.75 mV from that of the constant runs.
+* Eight constant inputs, each halving the coarse bracket and two whole steps either side,
+* leave the flip within 0.08 mV. The staircase carries each decision into the next, which
+* at ff_cold with mismatch moved its flip more than 0.75 mV from that of the constant runs,
+* and on both arrays' CT more than a whole step.
 * Each run decides once, from a fully reset latch, which in trials decided as a second
 * decision at the same input did down to 0.04 mV from the flip. A 50 ps step moves the flip
 * by about 0.15 mV, so these runs hold it at 20 ps.
@@ -120,7 +121,7 @@ alterparam step = 0
 reset
 let count = 1
 set count = "$&count"
-while $count <= 7
+while $count <= 8
   let level = (($lower) + ($upper))/2
   set level = "$&level"
   let half = ($level)/2

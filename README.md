@@ -10,6 +10,13 @@ preamplifier and StrongARM latch) decides, and a synchronous SystemVerilog contr
 loop through one latch for each DAC line, whose D is the comparator output. The controller also
 gates the comparator's clock CLKC on the same clock tree as those latches.
 
+For time-gain compensation the input range shrinks in four steps of 3 dB, picked by GAIN[1:0]
+between conversions. A second array B, drawn with a unit 3 % smaller, hangs on the same tops and
+switches with array A at 0 and +3 dB, and holds its sampling state at +6 and +9 dB, so every step
+of array A is halved there. The drivers' rail VREFD is put on VREF (0.9 V) or on VREFL (0.636 V)
+by sar9_refmux, for the +3 and +9 dB steps. No switch sits on a top plate in any step, and the
+common mode stays fixed in every step. GAINQ[1:0] goes out with each code and names its step.
+
 Every analog block is a transistor-level schematic on the sky130A PDK, and the DAC unit array is
 also drawn in Magic. The converter's benches simulate that array's extraction. The controller runs
 inside ngspice through d_cosim with Verilator, goes through the stock OpenROAD flow on sky130hd,
@@ -21,15 +28,17 @@ sample, gives DNL, INL and SNDR. `doc/datasheet.rst` is the datasheet.
 ## Block diagram
 
 ```
-VINP ─100Ω─[sar9_bootsw]─ TOPP ─┐                           ┌────────────────────┐
-                                ├─[sar9_comp]─ OUTP, OUTN ──┤ sar_ctrl           ├─ CODE[8:0], DONE
-VINN ─100Ω─[sar9_bootsw]─ TOPN ─┘      ▲                    │ (d_cosim, benches) │◄─ CLK, RST_N
-              ▲ SAMPLE      │          └─ CLKC ─────────────┤ clock gate inside  │
-              │             │                               └──┬─────────────────┘
-              │      [sar9_cdac]  2 x 255 Cu                   │ DP[14:1], DN[14:1], one latch each
-              │             │ bottom plates                    │
-              │      [sar9_drv] x 2 ◄── kit buffers, inverting on the b halves
-VREF ─10Ω─[sar9_decap]──────┘ supply of the drivers
+VINP ─100Ω─[sar9_bootsw]─ TOPP ─┐                           ┌──────────────────────┐
+                                ├─[sar9_comp]─ OUTP, OUTN ──┤ sar_ctrl             ├─ CODE[8:0], DONE, GAINQ[1:0]
+VINN ─100Ω─[sar9_bootsw]─ TOPN ─┘      ▲                    │ (d_cosim, benches)   │◄─ CLK, RST_N, GAIN[1:0]
+              ▲ SAMPLE      │          └─ CLKC ─────────────┤ clock gate inside    │
+              │             ├─[sar9_cdac A]  2 x 255 Cu     └─┬───────────┬──────┬─┘
+              │             │   bottom plates ◄─[sar9_drv] x 2 ◄─ lines A ─┘      │ SELL
+              │             └─[sar9_cdacb B] 2 x 255 Cu, unit 3 % smaller         │
+              │                 bottom plates ◄─[sar9_drv] x 2 ◄─ lines B ◄───────┤ (opened at 0 and +3 dB only)
+VREF  ─10Ω─┐                                                                      │
+           ├─[sar9_refmux]─ VREFD ─[sar9_decap]── supply of all four drivers ◄────┘
+VREFL ─10Ω─┘
 ```
 
 ## Results
@@ -110,11 +119,15 @@ is in `signoff/pending`, which `make test` prints.
 | pin | direction | level | function |
 |---|---|---|---|
 | VINP, VINN | in | vcm ± 0.45 V | differential input, 1.8 Vpp full scale, 1 LSB = 3.52 mV |
-| VREF | in | 0.9 V | DAC reference, decoupled on chip by sar9_decap |
+| VREF | in | 0.9 V | DAC reference, fed through 10 Ω |
+| VREFL | in | 0.636 V | second DAC reference for the +3 and +9 dB steps, fed through 10 Ω |
+| GAIN[1:0] | in | 1.8 V | gain step of the next conversion, taken where SAMPLE rises: 0, +3, +6 and +9 dB |
 | CLK | in | 1.8 V | 240 MHz, 12 cycles per conversion |
 | RST_N | in | 1.8 V | controller reset, active low |
 | CODE[8:0] | out | 1.8 V | offset binary, changes half a cycle before DONE rises |
 | DONE | out | 1.8 V | high for one cycle when CODE is new |
+| GAINQ[1:0] | out | 1.8 V | gain step of the conversion in CODE, loaded with it |
+| SELL | controller to analog | 1.8 V | puts the drivers' rail VREFD on VREFL at +3 and +9 dB |
 | VDD, VSS | supply | 1.7 to 1.9 V | analog supply |
 
 ## Tools
@@ -132,15 +145,17 @@ gnuplot (Debian's gnuplot-nox) and ImageMagick, both outside CI.
 - `make sim` netlists the schematics, builds the controller for d_cosim and the array's layout,
   and runs the dc8 bench at the typical corner, printing the eight codes and the figures.
 - `make test` builds everything from source, runs the tcltest cases of the measurement scripts,
-  runs `signoff run` whole on `signoff/sar9.toml` and on `signoff/sar9_cdac.toml`, and prints
-  `signoff/pending`. CI runs it through `.ci/run`.
-- `make layout` runs `layout/sar9_cdac.tcl` in Magic and writes `build/layout/sar9_cdac.gds`.
+  runs `signoff run` whole on every configuration in `signoff/` (`signoff/sar9.toml` and
+  `signoff/sar9_cdac.toml`), and prints `signoff/pending`. CI runs it through `.ci/run`.
+- `make layout` runs `layout/sar9_cdac.tcl` in Magic and writes `build/layout/sar9_cdac.gds` and
+  `build/layout/sar9_cdacb.gds`, arrays A and B.
 - `make bench-NAME CORNER=ss_cold` runs one bench of `signoff/sar9.toml` at one corner, and
   `make drv-step` is the drivers' settling run at ss_cold.
 - `make -j8 blocks` runs every block bench at the four corners, and `make -j8 crossings` each
   block's shortest bench at the crossings of `corners/crossings.toml`, for `doc/blocks.rst`.
 - `make layout-png` writes `doc/sar9_cdac.png`, and `make datasheet-plots` the datasheet's plots
-  from a nominal model run at tt.
+  from a nominal model run at tt, with the four gain steps' SNDR against input amplitude
+  (`doc/gain_steps_sndr.png`).
 - `make model` builds the real-number model in Verilator (`build/model/model_run`), which the
   model and agree benches run. `make logic` runs the controller's testbench and reset test, and
   `make flow` its OpenROAD flow, as their benches do.
@@ -156,8 +171,8 @@ gnuplot (Debian's gnuplot-nox) and ImageMagick, both outside CI.
 | folder | contents |
 |---|---|
 | xschem | leaf schematics |
-| layout | the Magic script that draws the DAC unit array |
-| spice | sar9_analog, the converter level that wires the leaves with kit cells |
+| layout | the Magic script that draws the DAC unit arrays A and B |
+| spice | sar9_analog, the converter level that wires the leaves (both arrays, four drivers, the reference mux) with kit cells |
 | rtl | sar_ctrl and its d_cosim wrapper |
 | model | the real-number model of the analog front, its converter and run tops, and the controller's testbench and reset test |
 | flow | the controller's OpenROAD configuration, constraints and run script |
