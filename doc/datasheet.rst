@@ -9,6 +9,8 @@ with a done strobe every 50 ns. The six largest capacitors of each side are
 split in half and switched in opposite directions, so the comparator's input
 common mode stays fixed through the conversion and its offset is a constant.
 The converter has no trim, and offset and gain error are given untrimmed.
+Four input ranges in steps of 3 dB, picked by GAIN[1:0] between conversions,
+serve time-gain compensation (section Gain steps).
 
 The analog blocks are transistor-level schematics on the sky130A PDK, and the
 DAC unit array is drawn in Magic and extracted. The controller is synthesisable
@@ -28,14 +30,27 @@ Pins
    * - VINP, VINN
      - in
      - vcm +/- 0.45 V
-     - Differential input, 1.8 Vpp full scale (1 LSB = 3.52 mV), vcm at
-       mid-supply. Each pin must be driven through about 100 ohm, and sees
-       the switch and 5.4 pF of DAC while SAMPLE is high.
+     - Differential input, 1.8 Vpp full scale at 0 dB (1 LSB = 3.52 mV),
+       vcm at mid-supply. Each pin must be driven through about 100 ohm, and
+       sees the switch and about 10.4 pF of DAC (both arrays) while SAMPLE
+       is high.
    * - VREF
      - in
      - 0.9 V
-     - DAC reference, fed through 10 ohm. sar9_decap (20.35 pF at cap low)
-       decouples it on chip.
+     - DAC reference at 0 and +6 dB, fed through 10 ohm. sar9_refmux puts
+       the drivers' rail VREFD on it, and sar9_decap (20.35 pF at cap low)
+       decouples VREFD on chip.
+   * - VREFL
+     - in
+     - 0.636 V
+     - DAC reference at +3 and +9 dB (VREF over the root of two), fed
+       through 10 ohm.
+   * - GAIN[1:0]
+     - in
+     - 1.8 V
+     - Gain step of the next conversion (00 0 dB, 01 +3 dB, 10 +6 dB,
+       11 +9 dB), taken at the falling edge of CLK where SAMPLE rises. It
+       must settle within 1 ns of the CLK rise before that edge.
    * - CLK
      - in
      - 1.8 V
@@ -54,6 +69,14 @@ Pins
      - out
      - 1.8 V
      - High for one CLK cycle when CODE is new. Strobe CODE on its rise.
+   * - GAINQ[1:0]
+     - out
+     - 1.8 V
+     - Gain step of the conversion in CODE, loaded with it.
+   * - SELL
+     - controller to analog
+     - 1.8 V
+     - Puts VREFD on VREFL at +3 and +9 dB. It changes where SAMPLE rises.
    * - VDD, VSS
      - supply
      - 1.7 to 1.9 V
@@ -71,7 +94,9 @@ decision. Each decision passes through one latch in the controller, open
 while CLK is high in that decision, straight to its DAC lines, and the DAC
 settles until the next CLKC rise. At the falling edge where SAMPLE rises the
 line latches are copied and cleared, so the drivers return to their sampling
-state as tracking starts. CODE loads a cycle later, at the next falling edge,
+state as tracking starts, and GAIN is taken for the conversion that samples
+then. Array B's line latches take the same comparator outputs on the same
+edges, but open only at 0 and +3 dB. CODE loads a cycle later, at the next falling edge,
 and DONE rises half a cycle after that.
 
 .. figure:: timing.png
@@ -100,35 +125,39 @@ ones at 1.8 V and the fast ones at 1.9 V.
      - tt_025C_1v80 (ns)
      - ff_n40C_1v95 (ns)
    * - Line latch clock pins, from CLK rising
-     - 0.876
-     - 0.456
-     - 0.307
+     - 1.116
+     - 0.584
+     - 0.393
    * - CLKC rising, from CLK rising
-     - 0.928
-     - 0.483
-     - 0.319
+     - 1.191
+     - 0.621
+     - 0.413
    * - SAMPLE falling, from CLK falling
-     - 1.679
-     - 0.799
-     - 0.529
-   * - DAC line rising, from OUTP or OUTN
-     - 0.980
-     - 0.433
-     - 0.261
-   * - CODE, latest bit, from CLK falling
-     - 2.379
-     - 1.146
-     - 0.757
+     - 1.710
+     - 0.819
+     - 0.544
+   * - DAC line rising, from OUTP or OUTN (arrays A and B)
+     - 1.085
+     - 0.460
+     - 0.267
+   * - SELL, later edge, from CLK falling
+     - 1.858
+     - 0.888
+     - 0.591
+   * - CODE and GAINQ, latest bit, from CLK falling
+     - 2.489
+     - 1.197
+     - 0.792
    * - DONE rising, from CLK rising
-     - 1.526
-     - 0.768
-     - 0.506
+     - 1.548
+     - 0.776
+     - 0.511
 
 Specification
 -------------
 
-Figures are from the sign-off run of ``make test`` in a clean clone of commit b1757cf on
-2026-12-21 unless a row names another run. Minimum and maximum are over the
+Figures are from the sign-off run of ``make test`` in a clean clone of commit df0c5ca on
+2026-12-21 unless a row names another run. They are at 0 dB, where both arrays switch. Minimum and maximum are over the
 corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -10 C) and
 ff_cold (1.9 V, -10 C), and typical is tt. "Extracted array" means the whole
 converter on transistors with the drawn DAC array extracted and every other
@@ -165,46 +194,47 @@ same corner and mismatch sample.
      - VREF = 0.9 V
    * - Endpoint error of eight DC inputs (LSB)
      - 0.408
-     - 0.661
-     - 0.661
+     - 0.408
+     - 0.411
      - at most 2
      - extracted array, dc8
    * - Least code step of the eight inputs (codes)
      - 56
-     - 56
+     - 57
      - 57
      - at least 1
      - extracted array, dc8
    * - Codes at -0.97 and +0.97 FS (ideal 7.7 and 504.3)
      - 5 and 505
-     - 5 and 506
+     - 6 and 505
      - 6 and 506
      -
      - extracted array, dc8
    * - DNL, worst of 20 mismatch seeds (LSB)
-     - 0.0998
-     - 0.1014
-     - 0.1195
+     - 0.1001
+     - 0.1001
+     - 0.2079
      - at most 0.6
-     - model, the worst seed at each corner. The least is at ss_hot and
-       ss_cold, the most at ff_cold.
+     - model, the worst seed at each corner. The least is at tt, the most
+       at ss_cold, where the rail has not recovered by the decision.
    * - INL, worst of 20 seeds (LSB)
-     - 0.106
-     - 0.109
-     - 0.124
+     - 0.096
+     - 0.096
+     - 0.199
      - at most 0.5 (stretch, tt)
      - model, the worst seed at each corner
    * - SNDR, 9.94 MHz at -0.5 dBFS (dB)
-     - 54.09
-     - 54.73
-     - 55.33
+     - 54.01
+     - 54.45
+     - 55.01
      - at least 50 (slow corners)
      - model with comparator noise and kT/C, 20 seeds at ss_hot and
-       ss_cold; typical from the nominal tt run of ``make datasheet-plots``
+       ss_cold; typical from a nominal model run at tt (``signoff sim``
+       of model on 2026-12-21)
    * - Comparator input common-mode spread in a conversion (mV)
-     - 5.59
-     - 5.75
-     - 5.78
+     - 5.29
+     - 5.52
+     - 5.65
      - at most 40
      - extracted array, cm
    * - Comparator offset, sigma of 30 samples (mV)
@@ -221,63 +251,62 @@ same corner and mismatch sample.
      - estimate from ``.noise`` over the integration window (model block run)
    * - Model against transistors on the dc8 inputs (LSB)
      -
-     - 1
+     - 0
      -
      - at most 1
-     - agree at tt. The end codes are equal (5 and 506). Inputs 4 and 5
-       sit within 0.15 mV of a threshold on transistors.
+     - agree at tt. The model gives the transistors' eight codes.
    * - Sampling switch Ron, largest (ohm)
-     - 40.6
-     - 49.3
-     - 64.7
+     - 19.2
+     - 23.3
+     - 30.5
      -
-     - schematic, bootsw_dc (``make -j8 blocks``, 2026-12-20)
+     - schematic, bootsw_dc (``signoff sim`` at each corner, 2026-12-21)
    * - Sampler THD at 9.69 MHz, full scale (dBc)
-     - -89.6
-     - -87.9
-     - -86.1
+     - -89.3
+     - -86.9
+     - -85.6
      -
-     - schematic, bootsw (``make -j8 blocks``, 2026-12-20)
+     - schematic, bootsw (``signoff sim`` at each corner, 2026-12-21)
    * - Largest voltage across any switch device (V)
-     - 1.870
-     -
-     - 1.944
+     - 1.865
+     - 1.904
+     - 1.932
      - at most 1.95
      - schematic, bootsw_dc
-   * - 256 Cu/CT, full-scale coverage
-     - 0.98941
-     -
-     - 0.99325
+   * - Full-scale coverage, switched capacitance of both arrays over CT
+     - 0.99032
+     - 0.99230
+     - 0.99392
      - at least 0.988
-     - extracted array, cdac_ratio
+     - extracted arrays, cdac_ratio
    * - Controller setup slack, 240 MHz, 5 % derate (ns)
      -
-     - 0.503
+     - 0.166
      -
      - at least 0
      - OpenROAD flow, slow and fast corners
    * - Controller hold slack (ns)
      -
-     - 0.147
+     - 0.123
      -
      - at least 0
      - OpenROAD flow
    * - OUTP or OUTN to a DAC line, ss_n40C_1v60 with the derate (ns)
      -
-     - 1.029
+     - 1.139
      -
      - at most 1.2
      - OpenROAD flow, the project's comp_to_line row
    * - Top difference moving before a decision, decisions 2 to 9 (LSB)
-     - 0.016
-     - 0.016
-     - 0.033
+     - 0.010
+     - 0.020
+     - 0.228
      - at most 0.25
      - extracted array, dc8 (the project's settled row)
    * - Switch off before the first CLKC rise (ns)
-     - 1.107
-     - 1.611
-     - 1.727
+     - 1.311
+     - 1.703
+     - 1.794
      - at least 0.3
      - extracted array, dc8 (the project's sample_lead row)
    * - Controller route violations
@@ -302,9 +331,10 @@ same corner and mismatch sample.
 Power
 -----
 
-Power at 20 MS/s, from the extracted-array runs of dc8 over eight
-conversions (VDD and VREF, ``signoff sim`` at each corner on 2026-12-21) and
-from each block's own bench at tt.
+Power at 20 MS/s and 0 dB, from the runs of dc8 over eight conversions in the
+clean-clone run of commit df0c5ca (VDD, VREF and VREFL at each corner), and
+from each block's own bench at tt. The power of the other steps is in the
+section Gain steps.
 
 .. list-table::
    :header-rows: 1
@@ -315,41 +345,44 @@ from each block's own bench at tt.
      - Range
      - Source
    * - VDD
-     - 0.192 mW
-     - 0.160 to 0.219 mW
+     - 0.345 mW
+     - 0.289 to 0.391 mW
      - dc8
    * - VREF (the 0.9 V source through 10 ohm)
-     - 0.106 mW
-     - 0.095 to 0.118 mW
+     - 0.205 mW
+     - 0.183 to 0.232 mW
      - dc8
-   * - VDD and VREF together
-     - 0.298 mW
-     - 0.275 to 0.314 mW
+   * - VREFL (the 0.636 V source through 10 ohm), idle at 0 dB
+     - under 0.001 mW
+     -
+     - dc8
+   * - VDD, VREF and VREFL together
+     - 0.550 mW
+     - 0.518 to 0.574 mW
      - dc8 (row limit 1.2 mW at tt)
-   * - DAC and drivers (VREF 114 uW, driver gates 85 uW on VDD)
-     - 0.199 mW
-     - 0.193 to 0.199 mW
-     - cdac_power (``signoff sim`` at each corner, 2026-12-21)
+   * - Both arrays and their four drivers (VREF 223 uW, driver gates 184 uW and the pull-up inverters 12 uW on VDD)
+     - 0.418 mW
+     -
+     - cdac_power (``signoff sim`` at tt, 2026-12-21)
    * - Comparator
      - 0.056 mW
      -
      - comp_speed (``make -j8``, 2026-12-21)
    * - Sampling switches, two
-     - 0.023 mW
+     - 0.024 mW
      -
-     - bootsw (``make -j8 blocks``, 2026-12-20)
+     - bootsw (``signoff sim`` at tt, 2026-12-21)
    * - Controller logic at 240 MHz, own supply
-     - 0.599 mW
+     - 1.01 mW
      -
      - OpenROAD flow at tt_025C_1v80 with the port activity of the
        controller's testbench (flow bench, 2026-12-21)
 
-The kit buffers on SAMPLE and the DAC lines draw the rest of VDD. The
+The kit buffers on SAMPLE, SELL and the DAC lines draw the rest of VDD. The
 controller's figure is OpenSTA's report of the routed design with the
-activity of its 44 ports taken from the testbench's VCD and the clock
-network at its full rate. The clock tree and the registers' clock pins
-take 62 % and 38 % of it. The copy and code registers, idle for all but
-one cycle of twelve, sit behind clock gates.
+activity of its ports only, taken from the testbench's VCD, and the clock
+network at its full rate, so it counts the activity of no inner net. It rose
+from 0.60 mW with the second set of line latches and their clock tree.
 
 Transfer and linearity
 ----------------------
@@ -386,6 +419,126 @@ repeated. It takes about 45 CPU minutes and is not part of CI.
    1024 conversions of a 9.94 MHz sine at -0.5 dBFS, model at tt with
    comparator noise and kT/C on.
 
+Gain steps
+----------
+
+Time-gain compensation shrinks the input range as the echo fades. GAIN[1:0]
+picks one of four ranges in steps of 3 dB by reference and capacitor
+selection. Array B hangs on the same tops as array A and samples the input
+in every step. At 0 and +3 dB its lines switch exactly with array A's, so
+the pair acts as one DAC of twice the capacitance. At +6 and +9 dB its lines
+stay in their sampling state through the conversion, so it only loads the
+tops and every step of array A is halved. sar9_refmux puts the drivers' rail
+on VREFL at +3 and +9 dB. No switch sits on a top plate, and the common mode
+stays fixed in every step. Array B's unit is 3 % smaller than array A's, so
+the +6 and +9 dB steps sit about 0.1 dB under their nominal gains and keep
+room for the comparator's offset at the ends of the range.
+
+The gain is measured on transistors by the gains bench from the codes of
++/-0.97 of each step's full scale, and each step's linearity and SNDR come
+from the model with 20 mismatch seeds at each corner (the clean-clone run of commit df0c5ca).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - 0 dB
+     - +3 dB
+     - +6 dB
+     - +9 dB
+   * - GAIN[1:0]
+     - 00
+     - 01
+     - 10
+     - 11
+   * - Reference on the drivers' rail
+     - VREF
+     - VREFL
+     - VREF
+     - VREFL
+   * - Array B during the conversion
+     - switches
+     - switches
+     - held
+     - held
+   * - Full scale, nominal (Vpp differential)
+     - 1.80
+     - 1.27
+     - 0.90
+     - 0.64
+   * - LSB, nominal (mV)
+     - 3.52
+     - 2.49
+     - 1.76
+     - 1.24
+   * - Code width at tt (mV, model)
+     - 3.495
+     - 2.470
+     - 1.775
+     - 1.254
+   * - Gain against 0 dB, over the corners (dB, transistors)
+     - 0
+     - 3.016
+     - 5.880 to 5.916
+     - 8.896 to 8.914
+   * - DNL, worst of 20 seeds at every corner (LSB, model)
+     - 0.208
+     - 0.239
+     - 0.189
+     - 0.205
+   * - INL, worst of 20 seeds at every corner (LSB, model)
+     - 0.199
+     - 0.201
+     - 0.143
+     - 0.149
+   * - SNDR at -0.5 dBFS of the step, 9.94 MHz, least of 20 seeds at the slow corners (dB, model)
+     - 54.01
+     - 53.30
+     - 51.92
+     - 50.54
+   * - Least room from the codes of +/-0.97 FS to 1 and 510, with each seed's offset (codes, model)
+     - 2
+     - 1
+     - 4
+     - 2
+   * - Comparator input noise at tt, estimate from .noise (LSB rms)
+     - 0.13
+     - 0.19
+     - 0.26
+     - 0.37
+   * - VDD, VREF and VREFL power at tt (mW, transistors)
+     - 0.630
+     - 0.463
+     - 0.567
+     - 0.354
+
+The rows dnl_g1 to dnl_g3 (at most 0.6 LSB), sndr_g1 to sndr_g3 (at least
+50 dB at ss_hot and ss_cold), ends_g0 to ends_g3 (codes inside 1 to 510),
+gain_step_1 to gain_step_3 (within 0.3 dB of 3, 6 and 9 dB) and
+first_after_change (at most 1 LSB) are the project's own and hold at every
+corner. The power of each step is the gains bench's average over the
+conversions at that step, with inputs at the ends of its range. The +9 dB
+step has the least SNDR margin, because the comparator's noise does not
+shrink with the range.
+
+A change of step takes effect at the falling edge of CLK where SAMPLE rises.
+SELL and the enables of array B's latches change there, while the tops track,
+so the rail has the whole 12.5 ns of sampling to move. It is within
+0.016 LSB of the new reference at the end of sampling at every corner
+(refmux bench, rail_after_gain_change row). GAINQ loads with CODE and names
+the step of that conversion. The first conversion after a change is as good
+as a settled one: a conversion of +0.97 FS at 0 dB followed by -0.97 FS at
++9 dB, and the return to 0 dB, differ from the settled conversions of the
+same inputs by 0 to 1 LSB over the corners (gains bench).
+
+.. figure:: gain_steps_sndr.png
+
+   SNDR of the model at tt against input amplitude for the four steps, from
+   -60 dBFS to full scale of the 0 dB step, from a nominal model run at tt
+   (``signoff sim`` of model on 2026-12-21, then ``scripts/gain_plot.tcl``).
+   Together the steps give a dynamic range of 60.2 dB.
+
 Layout
 ------
 
@@ -395,9 +548,10 @@ Layout
    cap_mim_m3_1 in common centroid, in a ring of dummies, with the whole array
    above and one corner below.
 
-The array is the only block drawn so far. It is DRC clean in the kit's
-KLayout deck and in Magic's rules, and matches its schematic in Netgen (510
-units and 31 ports). The other blocks are schematics.
+Array B is drawn by the same script with a 2.95 um unit and looks the same.
+Both arrays are DRC clean in the kit's KLayout deck and in Magic's rules, and
+each matches its schematic in Netgen (510 units and 31 ports). The other
+blocks are schematics.
 
 Estimated and not run
 ---------------------

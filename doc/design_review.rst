@@ -345,9 +345,10 @@ them.
        on the pending list.
      - dc8 at every corner. The logic bench fails a conversion with any
        line set from SAMPLE's rise on. The gains bench's first conversion
-       after +0.97 FS at 0 dB, at -0.97 FS of the +9 dB step, equals the
-       settled one at every corner (first_after_change_lsb, clean-clone
-       run of commit c67d74c).
+       after +0.97 FS at 0 dB, at -0.97 FS of the +9 dB step, and the
+       return to 0 dB differ from the settled ones by at most 1 LSB, 1 at
+       tt and 0 at the other corners (first_after_change_lsb, clean-clone
+       run of commit df0c5ca).
    * - R3-2
      - With CLKC leaving through the tree, a Verilated latch clocked by the
        bench's own CLK closes before the decision arrives, which silicon
@@ -380,14 +381,19 @@ them.
        (``signoff sim`` on 2026-12-21).
    * - R3-4
      - The run-time table carried dc8 at 6 and cm at 2.5 CPU minutes where
-       the last clean-clone run took 8.3 and 4.1.
+       the last clean-clone run took 8.3 and 4.1, and array B adds about
+       80 % to the devices.
      - Breaks CI's aim once array B is added.
-     - The narrower drivers and the shorter loop bring dc8 and cm back.
-     - dc8 took 3.0 to 3.5 and cm about 1.8 CPU minutes a run
-       (``signoff sim`` on 2026-12-21). The whole ``.ci/run`` on a clean
-       clone of commit b1757cf took 16.0 minutes on 8 cores and 76 CPU
-       minutes, with dc8 at about 4.4 and cm 2.2 minutes of wall time a run
-       while the runs shared the cores.
+     - The transistor gains bench covers only the changes of step and each
+       step's gain, and each step's linearity and SNDR come from the model.
+       The converter decks run on KLU with device bypass at a 50 ps step,
+       which gave dc8 the same codes and figures as the default solver at
+       20 ps in 10 CPU minutes instead of 25. The aim is still missed and is
+       on the pending list.
+     - The clean-clone run of commit df0c5ca took 74.6 minutes on 8 cores and
+       391 CPU minutes: dc8 about 10, gains 11 and cm 5 CPU minutes a run,
+       and the model about 2 a sample over 100 samples with the narrow
+       pull-up fault's 20.
    * - R3-5
      - A 3-sigma offset of 8.4 mV is 6.7 LSB at +9 dB, and with two equal
        arrays the span reaches only about 5 LSB past +/-0.97 FS.
@@ -397,7 +403,7 @@ them.
        nominal gains (5.92 and 8.93 dB at tt, gains bench).
      - The model's end codes at +/-0.97 of each step's full scale with the
        sample's offset, rows ends_g0 to ends_g3 over 20 seeds at every
-       corner (clean-clone run of commit c67d74c).
+       corner (clean-clone run of commit df0c5ca).
    * - R3-6
      - A GAINQ loaded from the register that already serves the next
        conversion labels the first code after every change with the new

@@ -44,75 +44,83 @@ VREFL ─10Ω─┘
 ## Results
 
 The rows and their limits are the specification's, with the project's own rows after them.
-Figures are from the `signoff run` of `make test` in a clean clone of commit b1757cf on
+Figures are from the `signoff run` of `make test` in a clean clone of commit df0c5ca on
 2026-12-21, over the corners tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -10 C) and
-ff_cold (1.9 V, -10 C). dc8, cm and agree simulate the DAC array extracted from its layout
-(capacitance only) with every other block as a schematic with junction areas and estimated wire
-loads, and the controller in d_cosim with each output at the routed flow's delay for the
-corner's supply. signoff's own table calls these runs "on the schematic", after the other
-blocks. The model's figures come from the real-number model, whose parameters are block runs of
-the same netlists at the same corner and mismatch sample.
+ff_cold (1.9 V, -10 C). dc8, cm, gains and agree simulate both DAC arrays extracted from their
+layout (capacitance only) with every other block as a schematic with junction areas and
+estimated wire loads, and the controller in d_cosim with each output at the routed flow's delay
+for the corner's supply. signoff's own table calls these runs "on the schematic", after the
+other blocks. The model's figures come from the real-number model, whose parameters are block
+runs of the same netlists at the same corner and mismatch sample. The specification's rows run
+at 0 dB, where both arrays switch.
 
 | row | limit | result | corners | source | status |
 |---|---|---|---|---|---|
-| function_tt, endpoint error of eight DC inputs | at most 2 LSB | 0.661 LSB | tt | extracted array | met |
-| linearity, the same at every corner | at most 2 LSB | 0.408 to 0.661 LSB | all four | extracted array | met |
-| monotonic, least code step of the eight | at least 1 code | 56 to 57 codes | all four | extracted array | met |
-| cm_move, comparator common-mode spread in a conversion | at most 40 mV | 5.59 to 5.78 mV | all four | extracted array | met |
+| function_tt, endpoint error of eight DC inputs | at most 2 LSB | 0.408 LSB | tt | extracted arrays | met |
+| linearity, the same at every corner | at most 2 LSB | 0.408 to 0.411 LSB | all four | extracted arrays | met |
+| monotonic, least code step of the eight | at least 1 code | 56 to 57 codes | all four | extracted arrays | met |
+| cm_move, comparator common-mode spread in a conversion | at most 40 mV | 5.29 to 5.65 mV | all four | extracted arrays | met |
 | offset_sigma, 30 fixed-seed mismatch samples | at most 4 mV | 2.58 to 2.79 mV | all four | schematic | met |
 | offset_sigma_stretch | at most 2 mV | 2.79 mV | all four | schematic | missed (stretch) |
-| power, VDD and VREF at 20 MS/s | at most 1.2 mW | 0.298 mW | tt | extracted array | met |
-| dnl, worst of 20 mismatch seeds | at most 0.6 LSB | 0.039 to 0.101 LSB | tt | model | met |
-| inl_stretch, 20 seeds | at most 0.5 LSB | 0.056 to 0.109 LSB | tt | model | met (stretch) |
-| sndr, 9.94 MHz at -0.5 dBFS, each of 20 seeds | at least 50 dB | 54.09 to 55.33 dB | ss_hot, ss_cold | model | met |
-| agreement, model against transistors on the dc8 inputs | at most 1 LSB | 1 LSB, end codes equal | tt | model and extracted array | met |
-| logic_bench, failing conversions of 1158 | 0 | 0 | none | controller and ideal model | met |
+| power, VDD, VREF and VREFL at 20 MS/s | at most 1.2 mW | 0.550 mW | tt | extracted arrays | met |
+| dnl, worst of 20 mismatch seeds | at most 0.6 LSB | 0.053 to 0.100 LSB | tt | model | met |
+| inl_stretch, 20 seeds | at most 0.5 LSB | 0.063 to 0.096 LSB | tt | model | met (stretch) |
+| sndr, 9.94 MHz at -0.5 dBFS, each of 20 seeds | at least 50 dB | 54.01 to 55.01 dB | ss_hot, ss_cold | model | met |
+| agreement, model against transistors on the dc8 inputs | at most 1 LSB | 0 LSB | tt | model and extracted arrays | met |
+| logic_bench, failing conversions of 1158 | 0 | 0 | none | controller and ideal front | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | none | controller in Icarus | met |
-| flow_setup, worst setup slack at 240 MHz, slow and fast, 5 % derate | at least 0 ns | 0.503 ns | flow's own | OpenROAD | met |
-| flow_hold, worst hold slack | at least 0 ns | 0.147 ns | flow's own | OpenROAD | met |
+| flow_setup, worst setup slack at 240 MHz, slow and fast, 5 % derate | at least 0 ns | 0.166 ns | flow's own | OpenROAD | met |
+| flow_hold, worst hold slack | at least 0 ns | 0.123 ns | flow's own | OpenROAD | met |
 | flow_route, detailed-route violations | 0 | 0 | none | OpenROAD | met |
-| comp_to_line, OUTP or OUTN to a DAC line at ss_n40C_1v60 with the derate | at most 1.2 ns | 1.029 ns | flow's own | OpenROAD | met |
+| comp_to_line, OUTP or OUTN to a DAC line at ss_n40C_1v60 with the derate | at most 1.2 ns | 1.139 ns | flow's own | OpenROAD | met |
 | delays_current, committed bench delays against this flow run | at most 1 ps | 0.05 ps | flow's own | OpenROAD | met |
-| settled, movement of TOPP - TOPN before decisions 2 to 9 | at most 0.25 LSB | 0.016 to 0.033 LSB | all four | extracted array | met |
-| sample_lead, switch off before the first CLKC rise | at least 0.3 ns | 1.107 to 1.727 ns | all four | extracted array | met |
-| undecided, decisions that set neither latch | 0 | 0 | all four | extracted array, d_cosim | met |
-| dnl_corners, DNL over 20 seeds at each corner | at most 0.6 LSB | 0.037 to 0.120 LSB | all four | model | met |
+| settled, movement of TOPP - TOPN before decisions 2 to 9 | at most 0.25 LSB | 0.010 to 0.228 LSB | all four | extracted arrays | met |
+| sample_lead, switch off before the first CLKC rise | at least 0.3 ns | 1.311 to 1.794 ns | all four | extracted arrays | met |
+| undecided, decisions that set neither latch | 0 | 0 | all four | extracted arrays, d_cosim | met |
+| dnl_corners, DNL over 20 seeds at each corner | at most 0.6 LSB | 0.053 to 0.208 LSB | all four | model | met |
 | unresolved_decision | 0 codes | 0 codes | tt | d_cosim | met |
-| bootsw_stress, largest voltage between two terminals of any switch device | at most 1.95 V | 1.870 to 1.944 V | all four | schematic | met |
-| coverage (signoff/sar9_cdac.toml), 256 Cu/CT | at least 0.988 | 0.98941 to 0.99325 | all four | extracted array | met |
+| bootsw_stress, largest voltage between two terminals of any switch device | at most 1.95 V | 1.865 to 1.932 V | all four | schematic | met |
+| rail_after_gain_change, VREFD 12.5 ns after SELL | at most 0.25 LSB | 0.0003 to 0.0158 LSB | all four | schematic | met |
+| gain_step_1, +3 dB step against 0 dB | 2.7 to 3.3 dB | 3.016 dB | all four | extracted arrays | met |
+| gain_step_2, +6 dB step | 5.7 to 6.3 dB | 5.880 to 5.916 dB | all four | extracted arrays | met |
+| gain_step_3, +9 dB step | 8.7 to 9.3 dB | 8.896 to 8.914 dB | all four | extracted arrays | met |
+| first_after_change, first conversion after a change against a settled one | at most 1 LSB | 0 to 1 LSB | all four | extracted arrays | met |
+| dnl_g1 to dnl_g3, DNL of each step over 20 seeds | at most 0.6 LSB | 0.239, 0.189 and 0.205 LSB at worst | all four | model | met |
+| sndr_g1 to sndr_g3, SNDR of each step, each of 20 seeds | at least 50 dB | 53.30, 51.92 and 50.54 dB at least | ss_hot, ss_cold | model | met |
+| ends_g0 to ends_g3, codes of +/-0.97 of each step's full scale inside 1 to 510 | at least 0 codes of room | 2, 1, 4 and 2 codes at least | all four | model | met |
+| coverage (signoff/sar9_cdac.toml), switched capacitance of both arrays over CT | at least 0.988 | 0.99032 to 0.99392 | all four | extracted arrays | met |
+| unit_b (signoff/sar9_cdac.toml), array B's unit over array A's | 0.96 to 0.98 | 0.96884 to 0.97028 | all four | extracted arrays | met |
 
-`signoff run` ends in SIGNOFF PASS on both `signoff/sar9.toml` and `signoff/sar9_cdac.toml`.
-The array is DRC clean in the kit's KLayout deck and Magic's rules, and LVS matches its 510
-units and 31 ports. All four planted faults are caught: a split pair's *b* half on its *a*
-half's driver line (cm_move 116.9 to 117.3 mV), line 11's pull-up drawn a quarter as wide (dnl 0.60 to 0.90
-LSB), a unit's bottom plate on its neighbour's line (LVS of the array), and a *b* half latched
-from the wrong comparator output (1101 failing conversions in logic_bench). The whole
-`.ci/run` took 16.0 minutes on 8 cores (76 CPU minutes). A run of dc8 took about 4.4 and
-cm 2.2 minutes of wall time while sharing the cores, a model sample 13 s, and the flow 3.3
-minutes.
+`signoff run` ends in SIGNOFF PASS on both `signoff/sar9.toml` and `signoff/sar9_cdac.toml`. Both arrays are DRC clean in the kit's KLayout deck and Magic's
+rules, and each matches its schematic in LVS (510 units and 31 ports). All five planted faults are caught: array A's *b* half of line 13 on its *a* half's driver
+line (cm_move), both of line 11's pull-ups a tenth as wide (dnl), a unit's bottom plate on its
+neighbour's line (LVS of the arrays), a *b* half latched from the wrong comparator output and
+array B's latches opened at +6 dB (both logic_bench). The whole
+`.ci/run` took 74.6 minutes on 8 cores (391 CPU minutes), against the plan's aim of
+30 minutes. The model bench takes about 2 CPU minutes a sample, because its DAC block run now
+simulates both arrays and four drivers through four pairs of conversions, and the transistor
+benches about 10 to 12.
 
-The decision loop is one latch in the controller. The routed design takes 1.029 ns from a
-comparator output to a DAC line at ss_n40C_1v60 with the 5 % derate. At ss_cold a decision
-reaches the line-14 driver gate 1.83 ns after its CLKC rise and the largest step settles in
-1.28 ns, which leaves about 1 ns before the next decision, with the drivers at 140 um pull-ups
-on the largest lines and sar9_decap back to 23 plates. The controller's own power at tt is 0.60 mW (OpenSTA with the
-testbench's port activity). Only the stretch offset row is missed. The open items are in
-`signoff/pending`.
+The decision loop is one latch in the controller. The routed design takes 1.139 ns from a
+comparator output to a DAC line at ss_n40C_1v60 with the 5 % derate, with 30 line latches on
+each comparator output. At ss_cold the rail of both arrays' drivers has not quite recovered by
+the next decision, and the top difference still moves by 0.228 LSB in the 0.3 ns before it
+(settled row, limit 0.25). The controller's own power at tt is 1.01 mW (OpenSTA with the
+testbench's port activity only). Only the stretch offset row is missed among the rows. The open
+items, with the block budgets that the gain steps miss, are in `signoff/pending`.
 
 The dc8 codes at tt are below. The inner inputs sit 2.5 to 5.5 LSB from the major transitions,
 on the side where a late DAC step would flip the decision, and the first conversion after reset
-is converted and left out of the line. The model gives 5, 68, 132, 189, 323, 380, 444 and 506 on
-the same inputs. Its end codes equal the transistors', and inputs 4 and 5 sit within 0.15 mV of
-a threshold on transistors, so they differ by one code.
+is converted and left out of the line. The model gives the same eight codes.
 
 | ideal code | 300.5 (after reset) | 7.7 | 69.5 | 133.5 | 189.5 | 323.5 | 379.5 | 443.5 | 504.3 |
 |---|---|---|---|---|---|---|---|---|---|
-| code at tt | 300 | 5 | 68 | 132 | 188 | 324 | 380 | 444 | 506 |
+| code at tt | 300 | 6 | 68 | 132 | 189 | 323 | 380 | 444 | 505 |
 
-`doc/datasheet.rst` is the datasheet. The block figures behind these rows, with the crossings of
-the specification's ranges, are in `doc/blocks.rst`, the review of the plan and of the design in
-`doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`. Every open item
-is in `signoff/pending`, which `make test` prints.
+`doc/datasheet.rst` is the datasheet, with a section on the gain steps. The block figures behind
+these rows, with the crossings of the specification's ranges, are in `doc/blocks.rst`, the review
+of the plan and of the design in `doc/design_review.rst`, and the failures met on the way in
+`doc/failures.rst`. Every open item is in `signoff/pending`, which `make test` prints.
 
 ## Interface
 
