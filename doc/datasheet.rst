@@ -333,8 +333,9 @@ Power
 
 Power at 20 MS/s and 0 dB, from the runs of dc8 over eight conversions in the
 clean-clone run of commit df0c5ca (VDD, VREF and VREFL at each corner), and
-from each block's own bench at tt. The power of the other steps is in the
-section Gain steps.
+from each block's own bench at tt. For the other steps, the section Gain steps
+gives the power over the conversions that follow a change into each step.
+Their steady power has not been measured.
 
 .. list-table::
    :header-rows: 1
@@ -390,8 +391,11 @@ Transfer and linearity
 The transfer, DNL and INL below are the model's at tt with nominal
 parameters, from a ramp of 64 steps a code with noise off (``make
 datasheet-plots`` on 2026-12-21, DNL 0.070 LSB and INL 0.070 LSB). With the
-one-latch loop every step has settled by the next decision at every corner,
-so DNL is set by mismatch.
+one-latch loop every step has settled by the next decision at tt and at the
+fast corner, so DNL there is set by mismatch. At the slow corners the
+drivers' rail is still recovering from the largest step at decision 2
+(settled row, 0.228 LSB at ss_cold), which adds to DNL at the codes where
+decision 2 decides.
 
 .. figure:: model_transfer.png
 
@@ -507,7 +511,7 @@ from the model with 20 mismatch seeds at each corner (the clean-clone run of com
      - 0.19
      - 0.26
      - 0.37
-   * - VDD, VREF and VREFL power at tt (mW, transistors)
+   * - VDD, VREF and VREFL power over the first conversions after a change into the step, tt (mW, transistors)
      - 0.630
      - 0.463
      - 0.567
@@ -518,9 +522,11 @@ The rows dnl_g1 to dnl_g3 (at most 0.6 LSB), sndr_g1 to sndr_g3 (at least
 gain_step_1 to gain_step_3 (within 0.3 dB of 3, 6 and 9 dB) and
 first_after_change (at most 1 LSB) are the project's own and hold at every
 corner. The power of each step is the gains bench's average over the
-conversions at that step, with inputs at the ends of its range. The +9 dB
-step has the least SNDR margin, because the comparator's noise does not
-shrink with the range.
+conversions that follow the change into that step, with inputs at the ends of
+its range, so it includes the switching of the reference and of array B and is
+not the step's steady power. At 0 dB, dc8 gives 0.550 mW for steady
+conversions. The +9 dB step has the least SNDR margin, because the
+comparator's noise does not shrink with the range.
 
 A change of step takes effect at the falling edge of CLK where SAMPLE rises.
 SELL and the enables of array B's latches change there, while the tops track,
