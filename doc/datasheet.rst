@@ -521,12 +521,13 @@ The rows dnl_g1 to dnl_g3 (at most 0.6 LSB), sndr_g1 to sndr_g3 (at least
 50 dB at ss_hot and ss_cold), ends_g0 to ends_g3 (codes inside 1 to 510),
 gain_step_1 to gain_step_3 (within 0.3 dB of 3, 6 and 9 dB) and
 first_after_change (at most 1 LSB) are the project's own and hold at every
-corner. The power of each step is the gains bench's average over the
+corner. The power of each step is the gains bench's average at tt over the
 conversions that follow the change into that step, with inputs at the ends of
-its range, so it includes the switching of the reference and of array B and is
-not the step's steady power. At 0 dB, dc8 gives 0.550 mW for steady
-conversions. The +9 dB step has the least SNDR margin, because the
-comparator's noise does not shrink with the range.
+its range (clean-clone run of commit 3147d6b), so it includes the switching of
+the reference and of array B and is not the step's steady power. At 0 dB, dc8
+gives 0.550 mW for steady conversions in the same run. The +9 dB step has the
+least SNDR margin, because the comparator's noise does not shrink with the
+range.
 
 A change of step takes effect at the falling edge of CLK where SAMPLE rises.
 SELL and the enables of array B's latches change there, while the tops track,
