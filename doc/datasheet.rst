@@ -394,7 +394,8 @@ datasheet-plots`` on 2026-12-21, DNL 0.070 LSB and INL 0.070 LSB). With the
 one-latch loop every step has settled by the next decision at tt and at the
 fast corner, so DNL there is set by mismatch. At the slow corners the
 drivers' rail is still recovering from the largest step at decision 2
-(settled row, 0.228 LSB at ss_cold), which adds to DNL at the codes where
+(dc8's settled row on the extracted arrays, 0.228 LSB at ss_cold in the
+clean-clone run of commit 3147d6b), which adds to DNL at the codes where
 decision 2 decides.
 
 .. figure:: model_transfer.png
@@ -523,11 +524,11 @@ gain_step_1 to gain_step_3 (within 0.3 dB of 3, 6 and 9 dB) and
 first_after_change (at most 1 LSB) are the project's own and hold at every
 corner. The power of each step is the gains bench's average at tt over the
 conversions that follow the change into that step, with inputs at the ends of
-its range (clean-clone run of commit 3147d6b), so it includes the switching of
-the reference and of array B and is not the step's steady power. At 0 dB, dc8
-gives 0.550 mW for steady conversions in the same run. The +9 dB step has the
-least SNDR margin, because the comparator's noise does not shrink with the
-range.
+its range (transistors with the extracted arrays, clean-clone run of commit
+3147d6b), so it includes the switching of the reference and of array B and is
+not the step's steady power. At 0 dB, dc8 gives 0.550 mW for steady
+conversions in the same run. The +9 dB step has the least SNDR margin, because
+the comparator's noise does not shrink with the range.
 
 A change of step takes effect at the falling edge of CLK where SAMPLE rises.
 SELL and the enables of array B's latches change there, while the tops track,
